@@ -1,0 +1,78 @@
+*------------------------------------------------------------------------------
+* stage15.sp  1.5-bit flip-around cell
+*------------------------------------------------------------------------------
+* Samples on both Cs and Cf in PHS, then flips Cf to the output in PHA.
+* d = RH + RL - 1: Cs goes to VRP (d = +1), VRN (d = -1), or is shorted to the
+* other side (d = 0), so the residue is 2 vin - d Vref.
+
+.subckt stage15 INP INN OUTP OUTN T6 T10 RL RH
++ PHS PHSB PHSE PHSEB PHA PHAB
++ VRP VRN VCM VBN VBP VCN VCP VSN VSP VBCM VDD VSS
+
+*==============================================================================
+* Comparators at -Vref/4 and +Vref/4, latched as PHS falls
+*==============================================================================
+XCMPL INP INN T6 T10 PHSB RL RLB VDD VSS strongarm
+XCMPH INP INN T10 T6 PHSB RH RHB VDD VSS strongarm
+
+*==============================================================================
+* Capacitors (25 fF units, W = L = 3.39 um)
+*==============================================================================
+XCS0P TOPP CSP sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
+XCS1P TOPP CSP sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
+XCF0P TOPP CFP sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
+XCF1P TOPP CFP sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
+XCS0N TOPN CSN sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
+XCS1N TOPN CSN sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
+XCF0N TOPN CFN sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
+XCF1N TOPN CFN sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
+
+*--- estimated parasitics -----------------------------------------------------
+CPTOPP TOPP VSS 4f
+CPTOPN TOPN VSS 4f
+CPCSP  CSP  VSS 4f
+CPCSN  CSN  VSS 4f
+CPCFP  CFP  VSS 4f
+CPCFN  CFN  VSS 4f
+CPOUTP OUTP VSS 10f
+CPOUTN OUTN VSS 10f
+
+*==============================================================================
+* Switches
+*==============================================================================
+XSCSP INP CSP PHS PHSB VDD VSS tgate wn=0.5 wp=1
+XSCSN INN CSN PHS PHSB VDD VSS tgate wn=0.5 wp=1
+XSCFP INP CFP PHS PHSB VDD VSS tgate wn=0.5 wp=1
+XSCFN INN CFN PHS PHSB VDD VSS tgate wn=0.5 wp=1
+XFLP CFP OUTP PHA PHAB VDD VSS tgate wn=1 wp=2
+XFLN CFN OUTN PHA PHAB VDD VSS tgate wn=1 wp=2
+XTPP TOPP VCM PHSE PHSEB VDD VSS tgate wn=0.5 wp=1
+XTPN TOPN VCM PHSE PHSEB VDD VSS tgate wn=0.5 wp=1
+XRSP OUTP VCM PHS PHSB VDD VSS tgate wn=0.5 wp=1
+XRSN OUTN VCM PHS PHSB VDD VSS tgate wn=0.5 wp=1
+
+*--- decision decode ----------------------------------------------------------
+XG1 RH RL NAND VDD VSS nand2
+XG2 NAND AND VDD VSS inv
+XG3 RH RL NOR VDD VSS nor2
+XG4 NOR OR VDD VSS inv
+XG5 PHA AND UPPB VDD VSS nand2
+XG6 UPPB UPN VDD VSS inv
+XG7 PHAB OR DNP VDD VSS nor2
+XG8 DNP DNNB VDD VSS inv
+XG9 NAND OR MIDX VDD VSS nand2
+XG10 PHAB MIDX MID VDD VSS nor2
+XG11 MID MIDB VDD VSS inv
+
+XUP CSP VRP UPPB VDD psw wp=1
+XDP CSP VRN DNP VSS nsw wn=0.5
+XUN CSN VRN UPN VSS nsw wn=0.5
+XDN CSN VRP DNNB VDD psw wp=1
+XMID CSP CSN MID MIDB VDD VSS tgate wn=0.5 wp=1
+
+*==============================================================================
+* Amplifier
+*==============================================================================
+XOTA TOPN TOPP OUTP OUTN CMC VBN VBP VCN VCP VSN VSP VDD VSS ota_fc scale=0.25
+XCMFB OUTP OUTN VCM VBCM CMC PHS PHSB PHA PHAB VDD VSS cmfb_sc
+.ends stage15

@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# ramp.py  whole-converter ramp through every stage-1 subrange
+# ------------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import converter                                       # noqa: E402
+from waspcal import linearity, pipeline, transient, trimfile        # noqa: E402
+
+FIRST = 10                     # the start-up row allows 10 cycles
+
+# Three points in each stage-1 subrange, 25 mV or more from its thresholds,
+# and the end points 4 LSB inside full scale.
+VALUES = sorted([-0.595, -0.525, -0.450, 0.450, 0.525, 0.595]
+                + [0.15 * k + offset for k in range(-2, 3) for offset in (-0.05, 0.0, 0.05)])
+POINTS = len(VALUES)
+
+
+def stair():
+    values = VALUES
+    # change the input in the middle of the amplifying phase before each sample
+    times = [converter.RAMP + (FIRST + index - 1) * converter.PERIOD + 300e-9 for index in range(POINTS)]
+    return list(zip(times, values))
+
+
+def main():
+    env = converter.corner()
+    # make trim converts on the skewed core of the trim bench, with and without its codes
+    trim_path = os.environ.get("WASPCAL_TRIM")
+    replace = {}
+    if os.environ.get("WASPCAL_SKEW") == "1":
+        replace["mdac1"] = str(converter.skewed_core(env["SIGNOFF_DIR"])[0])
+    codes = trimfile.read(trim_path) if trim_path else [0] * 16
+    trim_bits = trimfile.code_bits(codes)
+    points = stair()
+    cycles = FIRST + POINTS + converter.LATENCY + 2
+    stop = converter.RAMP + cycles * converter.PERIOD
+    text = converter.deck(env, f"waspcal ramp at {env['SIGNOFF_CORNER']}", converter.levels(replace),
+                          points, None, 0, trim_bits, stop, converter.vvp())
+    folder = converter.run(env, text)
+
+    log = converter.read_logic_log(folder / "logic.log")
+    samples = converter.sample_cycles(FIRST, POINTS)
+    outputs = converter.codes_by_cycle(log, samples)
+    inputs = [value for _, value in points]
+    codes = [outputs[cycle][0] for cycle in samples]
+    raws = [outputs[cycle][1] for cycle in samples]
+
+    waves = transient.read_wrdata(folder / "waves.txt")
+    startup = converter.startup(waves, float(env["SIGNOFF_VDD"]))
+    start = converter.RAMP + FIRST * converter.PERIOD
+    power = converter.power(waves, float(env["SIGNOFF_VDD"]), start, start + POINTS * converter.PERIOD)
+
+    converter.write_table(folder / "ramp.csv", inputs, codes, raws)
+    print(f"max_error_lsb = {linearity.best_fit_error(inputs, codes):.4f}")
+    print(f"subranges = {pipeline.subranges(raws)}")
+    print(f"startup_cycles = {startup}")
+    print(f"power_mw = {power * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

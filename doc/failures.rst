@@ -1,0 +1,82 @@
+==============================
+waspcal design failure notes
+==============================
+
+1. Notes
+========
+
+Each design failure met while the first cut was built is listed below with its cause and its fix.
+Figures name the run that showed them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block or run
+     - Cause
+     - Fix
+   * - strongarm
+     - The trip point sat 49 mV from its threshold at tt. The NAND SR latch loaded the latch
+       outputs directly, and its load depended on the previous state.
+     - Buffer inverters ahead of a NOR SR latch.
+   * - strongarm
+     - After a near-tie decision Q glitched on the next edge, because the set and reset buffers
+       switched near VDD/2.
+     - Buffers resized to switch lower. The simultaneous set and reset pulse stays at 0.66 V or
+       less, and Q no longer crosses.
+   * - comparator bench
+     - With trapezoidal integration, the default reltol of 1e-3 and a 10 ns step, the nominal trip
+       point read 49 mV off (11 mV with gear and 2 ns).
+     - The comparator bench runs at reltol 1e-4. In the converter the redundancy of every stage
+       covers such decision errors, so the whole-converter runs use reltol 1e-3.
+   * - clkgen
+     - Phase edges of 0.95 to 1.1 ns and an early lead of 2.5 ns at ss.
+     - Drivers widened to n12/p40 and the lead delay resistor shortened from 17 to 14 um.
+   * - bootstrap
+     - A tracking error of 0.8 to 1.2 mV, read while the gate was already discharging.
+     - The error is read where PH starts to fall, and the switch was widened from 20 to 30 um.
+   * - bias, ota_fc
+     - The cascode-gate generators were mis-sized. VCP sat at 0.53 V, which left the PMOS cascode
+       no headroom at a 1.2 V output, and the gain fell to 42 dB.
+     - Diode W/L resized, so VSP is VDD - 0.27 V and VSN 0.23 V.
+   * - ota_fc
+     - The NMOS booster had a phase margin of only 33 degrees, with its unity gain above 200 MHz.
+     - MOS compensation capacitors, 77 to 86 degrees at every corner.
+   * - ota_fc
+     - A booster's output branch nearly starved (0.2 uA), because its PMOS bias mirror ran 46% high.
+     - Mirror lengths matched and the mirror cascoded by a wide lvt device gated from VBN.
+   * - ota_fc
+     - The output common mode sat at 0.77 V, because finger widths differed between the bias and
+       the OTA and the sink half on CMC could not balance.
+     - Every current device is a whole number of copies of one bias unit, and all the sink current
+       is on CMC.
+   * - cmfb_sc
+     - With refresh caps of half the sense caps a common-mode error shrank only by a third each
+       cycle, too slow for the 10-cycle start-up row.
+     - Refresh caps equal to the sense caps, which halve the error each cycle.
+   * - waspcal_digital
+     - Scan bits came out unknown, because a signed int index went negative in Icarus.
+     - Unsigned index arithmetic.
+   * - waspcal_cosim
+     - The Icarus link of d_cosim keeps each port in one 32-bit word, so a 33-bit port lost its
+       MSB and a 40-bit port hung ngspice.
+     - The module that d_cosim loads splits both vectors into words of 32 bits or fewer.
+   * - ramp bench
+     - The bench current source drove the bias node to 20 V at time zero, before the supply had
+       risen, because the bias cascode had no gate voltage yet.
+     - IBIAS ramps with the supply.
+   * - ramp bench
+     - The first typical ramp (35 conversions, reltol 1e-4, 0.5 ns largest step) ran at about
+       200 s of CPU per simulated microsecond, about an hour a run.
+     - Three conversions a subrange, reltol 1e-3 with gear integration and a 2 ns largest step,
+       and a 0.3 us supply ramp. See README.md for the timed run.
+   * - stage2, strongarm
+     - The first typical ramp missed by 19 LSB at both ends of full scale. When the stage-2 top
+       plates open, the stage-1 output carries little capacitance, and six comparators turning on
+       pull its common mode down by about 130 mV against the stiff ladder taps. A dual-pair
+       StrongARM scales its threshold by the ratio of the two pairs' overdrives, and its regular-Vt
+       signal device was close to cut-off near 0.6 V, so the outer thresholds moved by more than
+       the 75 mV redundancy.
+     - A 250 fF reservoir on each stage-2 comparator input, within the stage-1 load budget, and lvt
+       input pairs. A stage-1 and stage-2 transient then decided all five end-subrange residues
+       right at tt and ff. The offset sigma rose from 4.6 to 8.0 mV at tt (row 12 mV).

@@ -1,0 +1,45 @@
+# ------------------------------------------------------------------------------
+# linearity.py  code error from the best-fit line
+# ------------------------------------------------------------------------------
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def best_fit_error(inputs, codes):
+    """Largest distance, in LSB, of a code from the least-squares line through
+    the codes against their inputs."""
+    x = np.asarray(inputs, dtype=float)
+    y = np.asarray(codes, dtype=float)
+    if x.shape != y.shape or x.ndim != 1:
+        raise MeasurementError("inputs and codes must be two equal one-dimensional records")
+    if len(x) < 3:
+        raise MeasurementError("a best-fit line needs at least three points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError("a record holds a value that is not a number")
+    if np.ptp(x) == 0:
+        raise MeasurementError("the inputs do not move")
+    slope, offset = np.polyfit(x, y, 1)
+    return float(np.max(np.abs(y - (slope * x + offset))))
+
+
+def subrange_jumps(inputs, codes, subranges):
+    """Step of the transfer at each boundary between neighbouring stage-1
+    subranges, in LSB. One slope is fitted through all points with an offset of
+    its own for each subrange, and a jump is an offset less the one below it.
+    Keyed by the upper subrange's decision."""
+    x = np.asarray(inputs, dtype=float)
+    y = np.asarray(codes, dtype=float)
+    d = np.asarray(subranges)
+    if not (x.shape == y.shape == d.shape) or len(x) < 3:
+        raise MeasurementError("inputs, codes and subranges must be equal records of three or more")
+    present = sorted(set(d.tolist()))
+    design = np.column_stack([x] + [(d == value).astype(float) for value in present])
+    solution, _, rank, _ = np.linalg.lstsq(design, y, rcond=None)
+    if rank < design.shape[1]:
+        raise MeasurementError("each subrange needs points enough to fix its offset")
+    offsets = dict(zip(present, solution[1:]))
+    return {upper: float(offsets[upper] - offsets[lower])
+            for lower, upper in zip(present, present[1:]) if upper == lower + 1}
