@@ -195,11 +195,14 @@ XD7N DAC7N VRP DB7 VDD psw wp=2
 * Top-plate and output reset
 *==============================================================================
 * Top plates open on PH1E, ahead of the bottom plates, so the sample is taken
-* there and bottom-plate injection does not reach the array.
-XTPP TOPP VCM PH1E PH1EB VDD VSS tgate wn=2 wp=4
-XTPN TOPN VCM PH1E PH1EB VDD VSS tgate wn=2 wp=4
-XRSP OUTP VCM PH1 PH1B VDD VSS tgate wn=2 wp=4
-XRSN OUTN VCM PH1 PH1B VDD VSS tgate wn=2 wp=4
+* there and bottom-plate injection does not reach the array. At 1.71 V and
+* 0 C a gate passing 0.9 V has only 0.81 V of drive, and the open-loop OTA
+* pushes its outputs against the reset, which CF couples onto the top plates.
+* The gates are sized for that corner (2/4 left 20 mV between the top plates).
+XTPP TOPP VCM PH1E PH1EB VDD VSS tgate wn=16 wp=32
+XTPN TOPN VCM PH1E PH1EB VDD VSS tgate wn=16 wp=32
+XRSP OUTP VCM PH1 PH1B VDD VSS tgate wn=16 wp=32
+XRSN OUTN VCM PH1 PH1B VDD VSS tgate wn=16 wp=32
 
 *==============================================================================
 * Amplifier

@@ -30,17 +30,19 @@ RESULTS_TABLE
 
 ## 3. Running it
 
-Two commands set up and run everything on a fresh machine with the tools below:
+The Python packages are installed with `python3 -m pip install numpy pytest` (CI does this in
+.ci/run). Then two commands run everything on a fresh machine:
 
-    bash .ci/run        # installs the Python packages, then runs make test
+    make test           # builds the logic, runs the logic testbenches, pytest and signoff
     make typ            # the typical whole-converter ramp on transistors
 
 `make test` builds the logic for the co-simulation, runs the Icarus logic testbenches and pytest,
 runs `signoff run` on every configuration in signoff/, and prints signoff/pending. `make corners`
-repeats the ramp at tt, ss and ff. `make trim CORNER=ss` calibrates the skewed core of the trim bench,
-writes the codes to a trim file with its CRC, reads it back and converts the ramp without and with
-the codes, printing the jumps at each stage-1 threshold. `make mc`, `make core`, `make model`,
-`make inl` and `make logic` are not built yet and say so.
+repeats the ramp at tt, ss and ff. `make trim CORNER=ss` calibrates the skewed core of the trim
+bench, writes the codes to a trim file with its CRC, reads it back and converts the ramp without and
+with the codes, printing the jumps at each stage-1 threshold. It fails if the jumps of the two skewed
+capacitors remain after trim. `make mc`, `make core`, `make model`, `make inl` and `make logic` are
+not built yet and say so.
 
 ## 4. Tools
 
