@@ -80,3 +80,25 @@ Figures name the run that showed them.
      - A 250 fF reservoir on each stage-2 comparator input, within the stage-1 load budget, and lvt
        input pairs. A stage-1 and stage-2 transient then decided all five end-subrange residues
        right at tt and ff. The offset sigma rose from 4.6 to 8.0 mV at tt (row 12 mV).
+   * - mdac1
+     - settle1 at ss and 0 C read 0.139 V 180 ns into PH2 and 0.406 V after 1.45 us, against
+       0.582 V at every other corner (22.2% of full scale). The operating point of the OTA was
+       healthy. The VCM reset gates (n2/p4) pass 0.9 V with 0.81 V of drive at 1.71 V and 0 C, and
+       the open-loop OTA pushed its outputs against the output gate during PH1, which CF coupled onto
+       the top plates. The top plates differed by 20 mV when PH1E opened.
+     - The four reset gates widened to n16/p32. The CI run then read 0.1115% at ss and 0 C, still
+       above the 0.1% row, with the residue value right. The row stays open.
+   * - ramp at tt
+     - The CI run read 1.13 LSB against the 1 LSB row. The inputs 25 mV inside the plus and minus
+       5Vref/8 thresholds read one LSB beyond their quantization error, with odd symmetry.
+     - Not found yet. The row stays open.
+   * - ramp at ss
+     - The CI run read 31.8 LSB, with errors of about 25 LSB that repeat in each subrange. The
+       stage-2 and 1.5-bit cell VCM reset gates (n1/p2 and n0.5/p1) have the same weakness at 1.71 V
+       and 0 C that was found in stage 1.
+     - Not applied yet. The row stays open.
+   * - trim at every corner
+     - The CI run read 6.0, 17.3 and 3.0 LSB at tt, ss and ff. Codes measured against the minus
+       Vref/8 baseline read 1.5 to 3 LSB low. An earlier run, before the comparator change, had the
+       stage-2 residue at the end of its range and read every stage-1 code 6 LSB low.
+     - Not found yet. The row stays open.

@@ -26,7 +26,50 @@ flash whose thresholds sit half a step up (11 raw bits).
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistor-level SPICE subcircuits with estimated
+wire and bottom-plate loads). Nothing is drawn or extracted yet, and the real-number model is not
+built yet. The run named is `signoff run signoff/waspcal.toml` on a fresh clone, the last one made
+before this page was written ("CI run"), at the corners tt (1.80 V, 27 C), ss (1.71 V, 0 C, high res
+and cap) and ff (1.89 V, 85 C, low res and cap), with the loop and settling rows also at 0 and 85 C.
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| ota1_gain, stage-1 OTA DC gain in its loop (dB) | 66 min | 91.7 (85 C) | 87.2 (85 C) | 93.9 (85 C) | met |
+| ota1_phase_margin (deg, lowest of main and booster loops) | 60 min | 79.6 | 80.8 | 77.2 (0 C) | met |
+| ota1_cm_phase_margin (deg) | 45 min | 77.5 (0 C) | 75.9 (85 C) | 82.9 | met |
+| ota2_phase_margin, ota2_cm_phase_margin (deg) | 60, 45 min | 80.2, 77.3 | 81.3, 76.9 | 78.7, 81.5 | met |
+| ota3_phase_margin, ota3_cm_phase_margin (deg) | 60, 45 min | 80.3, 79.6 | 81.5, 80.2 | 78.8, 82.2 | met |
+| settling, stage-1 residue 180 ns after a full-scale step (% of FS) | 0.1 max | 0.0055 (85 C) | 0.1115 (0 C) | 0.0051 (85 C) | unmet at ss and 0 C, pending |
+| comparator_offset, sigma of 30 samples (mV) | 12 max | 8.0 | | | met |
+| function_typical, ramp error from the best-fit line (LSB) | 1 max | 1.13 | | | unmet, pending |
+| function (LSB) | 1.5 max | 1.13 | 31.8 | 1.15 | unmet at ss, pending |
+| subranges visited by the ramp | 7 min | 7 | 7 | 7 | met |
+| startup (cycles) | 10 max | 6 | 6 | 6 | met |
+| power at 1.8 V and 27 C (mW) | 4.5 max | 1.02 | | | met |
+| error_codes, stage-1 codes against the netlist's capacitors (LSB) | 1 max | 6.0 | 17.3 | 3.0 | unmet, pending |
+| model_agreement, inl_after_trim, sndr, sfdr | | | | | model not built |
+| logic_bench, logic_reset, flow rows | | | | | not built as signoff benches |
+
+Outside signoff, `bash tests/logic/run.sh` passes 50 of 50 checks of the logic (including the reset
+test with no unknown output), and pytest passes 54 of 54 tests of waspcal/.
+
+The run times were recorded as follows. The first typical ramp (35 conversions, reltol 1e-4, 0.5 ns
+largest step) ran at about 200 s of CPU per simulated microsecond and was stopped, because it would
+have taken about an hour. The first complete typical ramp, with three conversions a subrange, reltol
+1e-3 and a 2 ns largest step, took 46.6 minutes of CPU on an otherwise idle machine. In the CI run,
+eight simulations ran at once on 8 cores, and each took the wall time below.
+
+| bench | run | wall time |
+|---|---|---|
+| ramp | tt, ss, ff | 47, 60 and 40 min |
+| trim | tt, ss, ff | 47, 65 and 44 min |
+| settle1 | each corner and temperature | 7 to 8 min |
+| ota1_loop, ota2_loop, ota3_loop | each | 8 to 10 s |
+| comparator | each of 30 samples | 2 to 4 s |
+| whole CI (.ci/run) | | about 68 min (the spec check alone 4033 s) |
+
+A whole-converter run costs about 50 minutes of CPU, so CI needs six or more cores to stay within two
+hours.
 
 ## 3. Running it
 
