@@ -90,7 +90,9 @@ Figures name the run that showed them.
        above the 0.1% row, with the residue value right. The row stays open.
    * - ramp at tt
      - The CI run read 1.13 LSB against the 1 LSB row. The inputs 25 mV inside the plus and minus
-       5Vref/8 thresholds read one LSB beyond their quantization error, with odd symmetry.
+       5Vref/8 thresholds read one LSB beyond their quantization error, with odd symmetry. A
+       stage-1 and stage-2 transient at tt (reltol 1e-4) put the stage-1 residue at -0.20149 V for
+       -0.35 V in and at 0.58213 V for full scale, which fits a sub-DAC step 0.17% small.
      - Not found yet. The row stays open.
    * - ramp at ss
      - The CI run read 31.8 LSB, with errors of about 25 LSB that repeat in each subrange. The
