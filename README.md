@@ -56,7 +56,7 @@ test with no unknown output), and pytest passes 54 of 54 tests of waspcal/.
 The run times were recorded as follows. The first typical ramp (35 conversions, reltol 1e-4, 0.5 ns
 largest step) ran at about 200 s of CPU per simulated microsecond and was stopped, because it would
 have taken about an hour. The first complete typical ramp, with three conversions a subrange, reltol
-1e-3 and a 2 ns largest step, took 46.6 minutes of CPU on an otherwise idle machine. In the CI run,
+1e-3 and a 2 ns largest step, took 46.6 minutes of CPU while two other simulations ran. In the CI run,
 eight simulations ran at once on 8 cores, and each took the wall time below.
 
 | bench | run | wall time |
