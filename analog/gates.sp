@@ -79,6 +79,19 @@ X1 A YB VDD VSS inv wn=0.42 wp=0.84
 X2 YB Y VDD VSS inv wn=0.84 wp=1.68
 .ends inbuf
 
+*--- input buffer and latch for a cal control ------------------------------------
+* Transparent while EN is high. The latch holds the control through the stage's
+* amplifying phase, so a control that the logic changes at a clock edge cannot
+* reach the switches while the next stage is still sampling.
+.subckt inlatch A EN ENB Y YB VDD VSS
+X1 A AB VDD VSS inv
+X2 AB D VDD VSS inv wn=0.84 wp=1.68
+XT D X EN ENB VDD VSS tgate wn=0.42 wp=0.84
+XI1 X YB VDD VSS inv
+XI2 YB Y VDD VSS inv wn=0.84 wp=1.68
+XF Y X ENB EN VDD VSS tgate wn=0.42 wp=0.84   $ weak keeper, closed while EN is low
+.ends inlatch
+
 *--- sub-DAC select, capacitor at rest on the upper reference (C0 to C3) --------
 * SEL = CAL ? F : D. UPB low connects the P-side plate to VRP, DN high to VRN.
 * PHR is the stage's sampling (rest) phase, PHA its amplifying phase.

@@ -9,22 +9,26 @@
 + CAL1 INJ1P INJ1N F0 F1 F2 F3 F4 F5 F6 F7
 + R0 R1 R2 R3 R4 R5
 + PH1 PH1B PH1E PH1EB PH2 PH2B
-+ VRP VRN VCM VBN VBP VCN VCP VSN VSP VBCM VDD VSS
++ VRP VRN VCM VBN VBP VCN VCP VSN VSP VBCM RSTN VDD VSS
 
 *==============================================================================
 * Logic inputs
 *==============================================================================
+* The forced code and the injection selects are latched while the stage
+* samples (PH1) and held while it amplifies. CAL is not latched, and the
+* logic ends each cal sequence with a discarded guard conversion instead.
+XBRST RSTN RSTNB RST VDD VSS inbuf
 XBCAL CAL1  CAL  CALB  VDD VSS inbuf
-XBIP  INJ1P INJP INJPB VDD VSS inbuf
-XBIN  INJ1N INJN INJNB VDD VSS inbuf
-XBF0  F0 FS0 FSB0 VDD VSS inbuf
-XBF1  F1 FS1 FSB1 VDD VSS inbuf
-XBF2  F2 FS2 FSB2 VDD VSS inbuf
-XBF3  F3 FS3 FSB3 VDD VSS inbuf
-XBF4  F4 FS4 FSB4 VDD VSS inbuf
-XBF5  F5 FS5 FSB5 VDD VSS inbuf
-XBF6  F6 FS6 FSB6 VDD VSS inbuf
-XBF7  F7 FS7 FSB7 VDD VSS inbuf
+XBIP  INJ1P PH1 PH1B INJP INJPB VDD VSS inlatch
+XBIN  INJ1N PH1 PH1B INJN INJNB VDD VSS inlatch
+XBF0  F0 PH1 PH1B FS0 FSB0 VDD VSS inlatch
+XBF1  F1 PH1 PH1B FS1 FSB1 VDD VSS inlatch
+XBF2  F2 PH1 PH1B FS2 FSB2 VDD VSS inlatch
+XBF3  F3 PH1 PH1B FS3 FSB3 VDD VSS inlatch
+XBF4  F4 PH1 PH1B FS4 FSB4 VDD VSS inlatch
+XBF5  F5 PH1 PH1B FS5 FSB5 VDD VSS inlatch
+XBF6  F6 PH1 PH1B FS6 FSB6 VDD VSS inlatch
+XBF7  F7 PH1 PH1B FS7 FSB7 VDD VSS inlatch
 
 *==============================================================================
 * Comparators, latched as PH1 falls
@@ -118,4 +122,14 @@ XMDAC BAP BBP B0AP B0BP BAN BBN B0AN B0BN
 + PH1 PH1B PH1E PH1EB PH2 PH2B
 + OUTP OUTN OUTP OUTN CMC CMC
 + VRP VRN VCM VBN VBP VCN VCP VSN VSP VBCM VDD VSS mdac1
+
+*==============================================================================
+* Common-mode preset
+*==============================================================================
+* While the logic is in reset, CMC is tied to VBCM in each output-reset phase,
+* so the sense capacitors start at VCM - VBCM and the output common mode starts
+* at VCM instead of settling over several cycles.
+XPR1 RST PH1 PREB VDD VSS nand2
+XPR2 PREB PRE VDD VSS inv
+XPRE CMC VBCM PRE VSS nsw wn=0.42   $ CMC and VBCM sit near 0.7 V
 .ends stage1

@@ -7,13 +7,20 @@
 
 .subckt stage15 INP INN OUTP OUTN T6 T10 RL RH
 + PHS PHSB PHSE PHSEB PHA PHAB
-+ VRP VRN VCM VBN VBP VCN VCP VSN VSP VBCM VDD VSS
++ VRP VRN VCM VBN VBP VCN VCP VSN VSP VBCM RSTN VDD VSS
 
 *==============================================================================
-* Comparators at -Vref/4 and +Vref/4, latched as PHS falls
+* Comparators at -Vref/4 and +Vref/4, latched as PHSE falls
 *==============================================================================
-XCMPL INP INN T6 T10 PHSB RL RLB VDD VSS strongarm
-XCMPH INP INN T10 T6 PHSB RH RHB VDD VSS strongarm
+* They latch on the early edge, while the flip-around cell that drives them
+* still holds its output in its loop. Once its flip switch opens, that output
+* floats and the open-loop amplifier moves it by tens of mV within a ns. The
+* local inverter puts the latch just after this cell's own top plates open.
+XCK PHSE CKL VDD VSS inv wn=1 wp=2
+XKRP INP VSS sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92   $ 100 fF reservoirs hold the kicked common mode to a few mV
+XKRN INN VSS sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XCMPL INP INN T6 T10 CKL RL RLB VDD VSS strongarm wi=1 li=0.35   $ small pair: offset well inside the Vref/4 redundancy
+XCMPH INP INN T10 T6 CKL RH RHB VDD VSS strongarm wi=1 li=0.35
 
 *==============================================================================
 * Capacitors (25 fF units, W = L = 3.39 um)
@@ -46,10 +53,10 @@ XSCFP INP CFP PHS PHSB VDD VSS tgate wn=0.5 wp=1
 XSCFN INN CFN PHS PHSB VDD VSS tgate wn=0.5 wp=1
 XFLP CFP OUTP PHA PHAB VDD VSS tgate wn=1 wp=2
 XFLN CFN OUTN PHA PHAB VDD VSS tgate wn=1 wp=2
-XTPP TOPP VCM PHSE PHSEB VDD VSS tgate wn=0.5 wp=1
-XTPN TOPN VCM PHSE PHSEB VDD VSS tgate wn=0.5 wp=1
-XRSP OUTP VCM PHS PHSB VDD VSS tgate wn=0.5 wp=1
-XRSN OUTN VCM PHS PHSB VDD VSS tgate wn=0.5 wp=1
+XTPP TOPP VCM PHSE PHSEB VDD VSS tgate wn=2 wp=4   $ RC of 15 ns or less at ss, 1.71 V, 0 C (vcm_gates bench)
+XTPN TOPN VCM PHSE PHSEB VDD VSS tgate wn=2 wp=4
+XRSP OUTP VCM PHS PHSB VDD VSS tgate wn=2 wp=4
+XRSN OUTN VCM PHS PHSB VDD VSS tgate wn=2 wp=4
 
 *--- decision decode ----------------------------------------------------------
 XG1 RH RL NAND VDD VSS nand2
@@ -75,4 +82,15 @@ XMID CSP CSN MID MIDB VDD VSS tgate wn=0.5 wp=1
 *==============================================================================
 XOTA TOPN TOPP OUTP OUTN CMC VBN VBP VCN VCP VSN VSP VDD VSS ota_fc scale=0.25
 XCMFB OUTP OUTN VCM VBCM CMC PHS PHSB PHA PHAB VDD VSS cmfb_sc
+
+*==============================================================================
+* Common-mode preset
+*==============================================================================
+* While the logic is in reset, CMC is tied to VBCM in each output-reset phase,
+* so the sense capacitors start at VCM - VBCM and the output common mode starts
+* at VCM instead of settling over several cycles.
+XBRST RSTN RSTNB RST VDD VSS inbuf
+XPR1 RST PHS PREB VDD VSS nand2
+XPR2 PREB PRE VDD VSS inv
+XPRE CMC VBCM PRE VSS nsw wn=0.42   $ CMC and VBCM sit near 0.7 V
 .ends stage15

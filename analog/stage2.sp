@@ -11,22 +11,26 @@
 + CAL2 INJ2P INJ2N F0 F1 F2 F3 F4 F5 F6 F7
 + R0 R1 R2 R3 R4 R5
 + PH1 PH1B PH2 PH2B PH2E PH2EB
-+ VRP VRN VCM VBN VBP VCN VCP VSN VSP VBCM VDD VSS
++ VRP VRN VCM VBN VBP VCN VCP VSN VSP VBCM RSTN VDD VSS
 
 *==============================================================================
 * Logic inputs
 *==============================================================================
+* The forced code and the injection selects are latched while the stage
+* samples (PH2) and held while it amplifies. CAL is not latched, and the
+* logic ends each cal sequence with a discarded guard conversion instead.
+XBRST RSTN RSTNB RST VDD VSS inbuf
 XBCAL CAL2  CAL  CALB  VDD VSS inbuf
-XBIP  INJ2P INJP INJPB VDD VSS inbuf
-XBIN  INJ2N INJN INJNB VDD VSS inbuf
-XBF0  F0 FS0 FSB0 VDD VSS inbuf
-XBF1  F1 FS1 FSB1 VDD VSS inbuf
-XBF2  F2 FS2 FSB2 VDD VSS inbuf
-XBF3  F3 FS3 FSB3 VDD VSS inbuf
-XBF4  F4 FS4 FSB4 VDD VSS inbuf
-XBF5  F5 FS5 FSB5 VDD VSS inbuf
-XBF6  F6 FS6 FSB6 VDD VSS inbuf
-XBF7  F7 FS7 FSB7 VDD VSS inbuf
+XBIP  INJ2P PH2 PH2B INJP INJPB VDD VSS inlatch
+XBIN  INJ2N PH2 PH2B INJN INJNB VDD VSS inlatch
+XBF0  F0 PH2 PH2B FS0 FSB0 VDD VSS inlatch
+XBF1  F1 PH2 PH2B FS1 FSB1 VDD VSS inlatch
+XBF2  F2 PH2 PH2B FS2 FSB2 VDD VSS inlatch
+XBF3  F3 PH2 PH2B FS3 FSB3 VDD VSS inlatch
+XBF4  F4 PH2 PH2B FS4 FSB4 VDD VSS inlatch
+XBF5  F5 PH2 PH2B FS5 FSB5 VDD VSS inlatch
+XBF6  F6 PH2 PH2B FS6 FSB6 VDD VSS inlatch
+XBF7  F7 PH2 PH2B FS7 FSB7 VDD VSS inlatch
 
 *==============================================================================
 * Comparators, latched as PH2 falls
@@ -237,10 +241,22 @@ XD7N DAC7N VRP DB7 VDD psw wp=1
 *==============================================================================
 * Top-plate and output reset, amplifier
 *==============================================================================
-XTPP TOPP VCM PH2E PH2EB VDD VSS tgate wn=1 wp=2
-XTPN TOPN VCM PH2E PH2EB VDD VSS tgate wn=1 wp=2
-XRSP OUTP VCM PH2 PH2B VDD VSS tgate wn=1 wp=2
-XRSN OUTN VCM PH2 PH2B VDD VSS tgate wn=1 wp=2
+* VCM gates sized at ss, 1.71 V and 0 C for an RC of 15 ns or less: n1/p2
+* measured 92 kohm there, n2/p4 41 kohm and n8/p16 7.0 kohm (vcm_gates bench).
+XTPP TOPP VCM PH2E PH2EB VDD VSS tgate wn=8 wp=16   $ 0.8 pF top plate
+XTPN TOPN VCM PH2E PH2EB VDD VSS tgate wn=8 wp=16
+XRSP OUTP VCM PH2 PH2B VDD VSS tgate wn=4 wp=8   $ 0.2 pF output with cell 3 amplifying
+XRSN OUTN VCM PH2 PH2B VDD VSS tgate wn=4 wp=8
 XOTA TOPN TOPP OUTP OUTN CMC VBN VBP VCN VCP VSN VSP VDD VSS ota_fc scale=0.5
 XCMFB OUTP OUTN VCM VBCM CMC PH2 PH2B PH1 PH1B VDD VSS cmfb_sc
+
+*==============================================================================
+* Common-mode preset
+*==============================================================================
+* While the logic is in reset, CMC is tied to VBCM in each output-reset phase,
+* so the sense capacitors start at VCM - VBCM and the output common mode starts
+* at VCM instead of settling over several cycles.
+XPR1 RST PH2 PREB VDD VSS nand2
+XPR2 PREB PRE VDD VSS inv
+XPRE CMC VBCM PRE VSS nsw wn=0.42   $ CMC and VBCM sit near 0.7 V
 .ends stage2

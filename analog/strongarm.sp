@@ -1,16 +1,20 @@
 *------------------------------------------------------------------------------
 * strongarm.sp  StrongARM comparator with reference pair and SR latch
 *------------------------------------------------------------------------------
-.subckt strongarm INP INN REFP REFN CLK Q QB VDD VSS
+.subckt strongarm INP INN REFP REFN CLK Q QB VDD VSS wi=4 li=0.6
+* wi and li size the four input devices. The later stages and the flash use
+* a small pair: their redundancy covers a larger offset, and the tail's step
+* through the gate capacitance kicks the input common mode down, which scales
+* a dual-pair threshold by the ratio of the two pairs' overdrives.
 
 * clocked tail
 XM0   TAIL  CLK   VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ tail: decision in 1.2 ns at ss for 1 mV
 
 * signal and reference pairs
-XM1   DP    INP   TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt keeps both pairs conducting from 0.6 to 1.2 V; 8.0 mV sigma at tt
-XM2   DP    REFN  TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM3   DN    INN   TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM4   DN    REFP  TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1   DP    INP   TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W={wi} L={li} nf=1 ad={wi*0.29} as={wi*0.29} pd={2*wi+0.58} ps={2*wi+0.58}   $ lvt keeps both pairs conducting from 0.6 to 1.2 V; 8.0 mV sigma at tt
+XM2   DP    REFN  TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W={wi} L={li} nf=1 ad={wi*0.29} as={wi*0.29} pd={2*wi+0.58} ps={2*wi+0.58}
+XM3   DN    INN   TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W={wi} L={li} nf=1 ad={wi*0.29} as={wi*0.29} pd={2*wi+0.58} ps={2*wi+0.58}
+XM4   DN    REFP  TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W={wi} L={li} nf=1 ad={wi*0.29} as={wi*0.29} pd={2*wi+0.58} ps={2*wi+0.58}
 
 * regenerative latch
 XM5   LP    LN    DP    VSS  sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ latch NMOS: L=0.3 for matching

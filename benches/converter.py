@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from waspcal import transient
+from waspcal import logiclog, transient
+from waspcal.linearity import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["gates", "mdac1", "stage1", "stage2", "stage15", "flash3", "waspcal_analog"]
@@ -18,6 +19,9 @@ RAMP = 0.3e-6                   # supply ramp, then the clock starts
 VRP, VRN, VCM = 1.2, 0.6, 0.9
 OTA_OUTPUTS = [("o1p", "o1n", "odd"), ("o2p", "o2n", "even"), ("o3p", "o3n", "odd"),
                ("o4p", "o4n", "even"), ("o5p", "o5n", "odd"), ("o6p", "o6n", "even")]
+TOP_PLATES = [("xs1.xmdac.topp", "xs1.xmdac.topn")] + [(f"xs{stage}.topp", f"xs{stage}.topn")
+                                                       for stage in range(2, 7)]
+PHASES = ["ph1", "ph1e", "ph2", "ph2e"]
 
 
 def corner():
@@ -36,8 +40,9 @@ def pwl(points):
     return " ".join(f"{time:.4e} {value:.6f}" for time, value in points)
 
 
-def deck(env, title, levels, stair, cal_pulse, cal_avg, trim_bits, stop, vvp):
-    """stair: list of (time, differential input); cal_pulse: (rise, fall) or None."""
+def deck(env, title, levels, stair, cal_pulse, cal_avg, trim_bits, stop, vvp, probes=()):
+    """stair: list of (time, differential input); cal_pulse: (rise, fall) or None;
+    probes: more vectors to save and write."""
     vdd = float(env["SIGNOFF_VDD"])
     start = RAMP
     include = "\n".join(f".include {path}" for path in levels)
@@ -55,6 +60,7 @@ def deck(env, title, levels, stair, cal_pulse, cal_avg, trim_bits, stop, vvp):
     avg_nodes = " ".join("vdd" if bit else "0" for bit in avg)
     trim_nodes = " ".join("vdd" if bit else "0" for bit in trim_bits)
     raw_in = vector("r", 27)
+    saved = " ".join([f"xdut.{p} xdut.{n}" for p, n, _ in OTA_OUTPUTS] + list(probes) + ["i(vvdd)"])
     return f"""* {title}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -79,10 +85,11 @@ RINP inps inp 50
 VINN inns 0 PWL({pwl(inn)})
 RINN inns inn 50
 VRST rsts 0 PWL({pwl(rst)})
+RRST rsts rstn 50
 VCAL cals 0 PWL({pwl(cal)})
 
 XDUT inp inn vrp vrn vcm ibias clk clkd {" ".join(f"r{index}" for index in range(27))}
-+ {" ".join(f"k{index}" for index in range(22))} vdd 0 waspcal_analog
++ {" ".join(f"k{index}" for index in range(22))} rstn vdd 0 waspcal_analog
 
 *--- logic ----------------------------------------------------------------------
 .model tologic adc_bridge(in_low={0.4 * vdd:.3f} in_high={0.6 * vdd:.3f} rise_delay=1n fall_delay=1n)
@@ -95,19 +102,21 @@ ALOGIC [dclk drst dcal da3 da2 da1 da0 {vector("dt", 128)} {vector("dr", 27)}]
 ABOUT [{vector("dk", 22)}] [{vector("ka", 22)}] toanalog
 {chr(10).join(f"RK{index} ka{index} k{index} 1k" for index in range(22))}
 
-.options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6
+.options klu method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6
 .control
-save {" ".join(f"xdut.{p} xdut.{n}" for p, n, _ in OTA_OUTPUTS)} i(vvdd)
-tran 0.2n {stop:.4e} 0 2n
+save {saved}
+tran 0.2n {stop:.4e} 0 5n
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt {" ".join(f"xdut.{p} xdut.{n}" for p, n, _ in OTA_OUTPUTS)} i(vvdd)
+wrdata waves.txt {saved}
 .endc
 .end
 """
 
 
+# XSPICE devices drop trtol to 1 unless xtrtol restores it
 SPICEINIT = """set num_threads=1
+set xtrtol=7
 set ng_nomodcheck
 set ngbehavior=hsa
 """
@@ -146,24 +155,14 @@ def vvp():
 
 
 def read_logic_log(path):
-    """Code lines as (time_s, code, raw) and cal lines as (time_s, codes)."""
+    """Code lines as (time_s, code, raw), cal lines as (time_s, codes) and
+    calconv lines as logiclog.Conversion."""
     if not path.exists():
         sys.exit(f"the logic wrote no log at {path}")
-    codes, cals = [], []
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            if fields[0] == "code" and len(fields) == 4:
-                codes.append((float(fields[1]) * 1e-9, int(fields[2]), int(fields[3])))
-            elif fields[0] == "cal" and len(fields) == 18:
-                cals.append((float(fields[1]) * 1e-9, [int(value) for value in fields[2:]]))
-            else:
-                sys.exit(f"unreadable logic log line: {line}")
-        except ValueError:
-            sys.exit(f"unreadable logic log line: {line}")
-    return {"codes": codes, "cals": cals}
+    try:
+        return logiclog.parse(path.read_text())
+    except MeasurementError as error:
+        sys.exit(str(error))
 
 
 def sample_cycles(first, count):
@@ -192,6 +191,29 @@ def startup(waves, vdd):
                  for p, n, kind in OTA_OUTPUTS if kind == phase]
         worst = max(worst, transient.startup_cycles(time, modes, instants, VCM))
     return worst
+
+
+def reset_probes():
+    return [f"xdut.{node}" for pair in TOP_PLATES for node in pair] + [f"xdut.{name}" for name in PHASES]
+
+
+def reset_differences(waves, vdd, cycles):
+    """Each stage's largest top-plate difference as its top plates open (its
+    early phase falls) and largest output difference as its output reset ends
+    (its sampling phase falls), over the cycles from the clock's start, in V."""
+    needed = ["time"] + reset_probes() + [f"xdut.{node}" for p, n, _ in OTA_OUTPUTS for node in (p, n)]
+    missing = [name for name in needed if name not in waves]
+    if missing:
+        raise MeasurementError("waves lack " + " ".join(missing))
+    time = waves["time"]
+    top, out = [], []
+    for (topp, topn), (outp, outn, kind) in zip(TOP_PLATES, OTA_OUTPUTS):
+        sampling = "xdut.ph1" if kind == "odd" else "xdut.ph2"
+        top.append(transient.edge_difference(time, waves[sampling + "e"], waves[f"xdut.{topp}"],
+                                             waves[f"xdut.{topn}"], vdd / 2, RAMP, PERIOD, cycles))
+        out.append(transient.edge_difference(time, waves[sampling], waves[f"xdut.{outp}"],
+                                             waves[f"xdut.{outn}"], vdd / 2, RAMP, PERIOD, cycles))
+    return top, out
 
 
 def power(waves, vdd, start, stop):

@@ -6,11 +6,10 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import converter                                       # noqa: E402
 from waspcal import linearity, pipeline, transient, trimfile        # noqa: E402
+from waspcal.linearity import MeasurementError                      # noqa: E402
 
 FIRST = 10                     # the start-up row allows 10 cycles
 
@@ -41,7 +40,7 @@ def main():
     cycles = FIRST + POINTS + converter.LATENCY + 2
     stop = converter.RAMP + cycles * converter.PERIOD
     text = converter.deck(env, f"waspcal ramp at {env['SIGNOFF_CORNER']}", converter.levels(replace),
-                          points, None, 0, trim_bits, stop, converter.vvp())
+                          points, None, 0, trim_bits, stop, converter.vvp(), converter.reset_probes())
     folder = converter.run(env, text)
 
     log = converter.read_logic_log(folder / "logic.log")
@@ -51,17 +50,26 @@ def main():
     codes = [outputs[cycle][0] for cycle in samples]
     raws = [outputs[cycle][1] for cycle in samples]
 
+    vdd = float(env["SIGNOFF_VDD"])
     waves = transient.read_wrdata(folder / "waves.txt")
-    startup = converter.startup(waves, float(env["SIGNOFF_VDD"]))
+    startup = converter.startup(waves, vdd)
     start = converter.RAMP + FIRST * converter.PERIOD
-    power = converter.power(waves, float(env["SIGNOFF_VDD"]), start, start + POINTS * converter.PERIOD)
+    power = converter.power(waves, vdd, start, start + POINTS * converter.PERIOD)
+    top, out = converter.reset_differences(waves, vdd, cycles)
 
     converter.write_table(folder / "ramp.csv", inputs, codes, raws)
     print(f"max_error_lsb = {linearity.best_fit_error(inputs, codes):.4f}")
     print(f"subranges = {pipeline.subranges(raws)}")
     print(f"startup_cycles = {startup}")
     print(f"power_mw = {power * 1e3:.4f}")
+    for stage, value in enumerate(top, 1):
+        print(f"top_diff_mv_{stage} = {value * 1e3:.4f}")
+    for stage, value in enumerate(out, 1):
+        print(f"out_diff_mv_{stage} = {value * 1e3:.4f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (MeasurementError, trimfile.TrimError) as error:
+        sys.exit(f"ramp: {error}")

@@ -49,12 +49,12 @@ XS1 inp inn o1p o1n t3 t5 t7 t9 t11 t13
 + 0 0 0 0 0 0 0 0 0 0 0
 + r0 r1 r2 r3 r4 r5
 + ph1 ph1b ph1e ph1eb ph2 ph2b
-+ vrp vrn vcm vbn vbp vcn vcp vsn vsp vbcm vdd 0 stage1
++ vrp vrn vcm vbn vbp vcn vcp vsn vsp vbcm vdd vdd 0 stage1
 XS2 o1p o1n o2p o2n t3 t5 t7 t9 t11 t13
 + 0 0 0 0 0 0 0 0 0 0 0
 + r6 r7 r8 r9 r10 r11
 + ph1 ph1b ph2 ph2b ph2e ph2eb
-+ vrp vrn vcm vbn vbp vcn vcp vsn vsp vbcm vdd 0 stage2
++ vrp vrn vcm vbn vbp vcn vcp vsn vsp vbcm vdd vdd 0 stage2
 
 .options method=gear reltol=1e-4 vntol=1e-6
 .control

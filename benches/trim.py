@@ -1,26 +1,25 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# trim.py  stage-1 error codes against the netlist's capacitors
+# trim.py  error codes against the netlists' capacitors
 # ------------------------------------------------------------------------------
-# Runs the whole converter in cal mode on a copy of the stage-1 core whose C2
-# is 1% large and C5 1% small (both 40 fF units of both sides), and compares
-# the codes that the logic holds when CAL_BUSY falls with the codes computed
-# from the copy's capacitors at this corner.
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import converter                        # noqa: E402
-from waspcal import capcodes                         # noqa: E402
+from waspcal import capcodes, logiclog, pipeline     # noqa: E402
+from waspcal.linearity import MeasurementError       # noqa: E402
 
 FIRST = 8                       # start-up cycles before CAL rises
 CAL_CYCLES = 34                 # 28 cycles at CAL_AVG = 0, and margin
+CAL_AVG = 0
+STAGE2 = converter.ROOT / "analog" / "stage2.sp"
 
 
 def capacitor_values(env, sizes):
-    """Each MIM size's capacitance at this corner, from an AC run of the kit model."""
-    distinct = sorted(set(sizes.values()))
+    """Capacitance of each MIM size (W, L) at this corner, from one AC run of the kit model."""
+    distinct = sorted(set(sizes))
     lines = [f"* capacitor values at {env['SIGNOFF_CORNER']}",
              f".include {env['SIGNOFF_HEADER']}"]
     for index, (width, length) in enumerate(distinct):
@@ -36,31 +35,68 @@ def capacitor_values(env, sizes):
         if not match:
             sys.exit(f"no current for capacitor size {size}")
         values[size] = abs(float(match.group(2))) / (2 * 3.141592653589793 * 1e6)
-    return {name: values[size] for name, size in sizes.items()}
+    return values
+
+
+def write_codes(path, measured, expected):
+    with open(path, "w") as handle:
+        handle.write("stage,capacitor,measured_lsb,expected_lsb\n")
+        for stage in (1, 2):
+            for index, (got, want) in enumerate(zip(measured[stage], expected[stage])):
+                handle.write(f"{stage},C{index},{got:.4f},{want:.4f}\n")
+
+
+def write_conversions(path, conversions):
+    with open(path, "w") as handle:
+        handle.write("time_ns,stage,measurement,raw,stage1,stage2,cell3_hl,cell4_hl,cell5_hl,cell6_hl,"
+                     "flash,value\n")
+        for conversion in conversions:
+            fields = pipeline.stage_fields(conversion.raw)
+            cells = ",".join(f"{fields[f'cell{cell}']:02b}" for cell in range(3, 7))
+            handle.write(f"{conversion.time * 1e9:.1f},{conversion.stage},"
+                         f"{logiclog.MEASUREMENTS[conversion.meas]},{conversion.raw},{fields['stage1']},"
+                         f"{fields['stage2']},{cells},{fields['flash']},{conversion.value}\n")
 
 
 def main():
     env = converter.corner()
     folder = Path(env["SIGNOFF_DIR"])
+
+    # Stage 1 runs on the skewed copy of its core, stage 2 on its own netlist
     core, text = converter.skewed_core(folder)
-    expected = capcodes.expected_codes(capacitor_values(env, capcodes.mim_sizes(text)), stage=1)
+    sizes = {1: capcodes.mim_sizes(text), 2: capcodes.mim_sizes(STAGE2.read_text())}
+    values = capacitor_values(env, [size for stage in sizes.values() for size in stage.values()])
+    expected = {stage: capcodes.expected_codes({name: values[size] for name, size in sizes[stage].items()},
+                                               stage=stage)
+                for stage in (1, 2)}
 
     rise = converter.RAMP + FIRST * converter.PERIOD + 10e-9
     stop = converter.RAMP + (FIRST + CAL_CYCLES) * converter.PERIOD
     deck = converter.deck(env, f"waspcal trim at {env['SIGNOFF_CORNER']}",
                           converter.levels({"mdac1": str(core)}), [], (rise, rise + 2 * converter.PERIOD),
-                          0, [0] * 128, stop, converter.vvp())
+                          CAL_AVG, [0] * 128, stop, converter.vvp())
     converter.run(env, deck)
     log = converter.read_logic_log(folder / "logic.log")
     if len(log["cals"]) != 1:
         sys.exit(f"{len(log['cals'])} calibrations ended, one expected")
-    measured = [code / 8 for code in log["cals"][0][1][:8]]
-    with open(folder / "trim.csv", "w") as handle:
-        handle.write("capacitor,measured_lsb,expected_lsb\n")
-        for index, (got, want) in enumerate(zip(measured, expected)):
-            handle.write(f"C{index},{got:.4f},{want:.4f}\n")
-    print(f"max_error_lsb = {max(abs(got - want) for got, want in zip(measured, expected)):.4f}")
+    codes = log["cals"][0][1]
+    measured = {1: [code / 8 for code in codes[:8]], 2: [code / 8 for code in codes[8:]]}
+
+    write_codes(folder / "trim.csv", measured, expected)
+    write_conversions(folder / "calconv.csv", log["calconvs"])
+
+    # The logged conversions must rebuild the codes, or they cannot trace them
+    for stage, held in ((1, codes[:8]), (2, codes[8:])):
+        rebuilt = logiclog.codes_from_conversions(log["calconvs"], stage, CAL_AVG)
+        if rebuilt != held:
+            sys.exit(f"stage {stage} codes {held} differ from {rebuilt} rebuilt from the logged conversions")
+
+    print(f"max_error_lsb = {capcodes.largest_distance(measured[1], expected[1]):.4f}")
+    print(f"stage2_max_error_lsb = {capcodes.largest_distance(measured[2], expected[2]):.4f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"trim: {error}")

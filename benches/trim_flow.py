@@ -2,22 +2,25 @@
 # ------------------------------------------------------------------------------
 # trim_flow.py  make trim: calibrate, write the trim file, reconvert
 # ------------------------------------------------------------------------------
-# Calibrates the skewed core of the trim bench at one corner, writes the codes
-# to a trim file with its CRC, reads the file back, and converts the ramp on
-# the same core without and with the codes on TRIM. Fails if the jumps at the
-# thresholds of C2 and C5 remain after trim.
 import csv
+import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from benches import converter                          # noqa: E402
 from waspcal import linearity, pipeline, trimfile      # noqa: E402
+from waspcal.linearity import MeasurementError         # noqa: E402
 
 CONFIG = "signoff/waspcal.toml"
-LIMIT = 0.64                   # half the 1.28 LSB that each skewed capacitor makes
+# Half the 1.28 LSB jump that each skewed capacitor makes, so the skew stands
+# out before trim and a jump of half of it or more after trim is untrimmed.
+LIMIT = 0.64
+COMPARATORS = range(1, 7)       # comparator k switches sub-DAC unit Ck
 
 
 def sim(bench, corner, extra):
@@ -26,16 +29,27 @@ def sim(bench, corner, extra):
     print(result.stdout.strip())
     if result.returncode != 0:
         sys.exit(f"{bench} at {corner} failed:\n{result.stderr}")
-    return ROOT / "build" / "signoff" / f"waspcal.sim.{bench}" / "spec" / bench / corner
+    folder = ROOT / "build" / "signoff" / f"waspcal.sim.{bench}" / "spec" / bench / corner
+    if not folder.is_dir():
+        sys.exit(f"{bench} at {corner} left no run folder {folder}")
+    return folder
 
 
-def jumps(folder):
-    with open(folder / "ramp.csv") as handle:
+def jumps(folder, path):
+    """Jump at each stage-1 boundary of a ramp, in LSB, keyed by the capacitor
+    that switches there. The ramp's table is moved to path first, so a later
+    run that writes none cannot leave this one to be read again."""
+    if not (folder / "ramp.csv").exists():
+        sys.exit(f"the ramp wrote no table in {folder}")
+    shutil.move(folder / "ramp.csv", path)
+    with open(path) as handle:
         rows = list(csv.DictReader(handle))
     inputs = [float(row["input_v"]) for row in rows]
     codes = [int(row["code"]) for row in rows]
     decisions = [pipeline.stage1_code(int(row["raw"])) for row in rows]
-    return linearity.subrange_jumps(inputs, codes, decisions)
+    by_boundary = linearity.subrange_jumps(inputs, codes, decisions)
+    return {f"C{k}": by_boundary[pipeline.comparator_boundary(k)]
+            for k in COMPARATORS if pipeline.comparator_boundary(k) in by_boundary}
 
 
 def main():
@@ -43,27 +57,40 @@ def main():
     out = ROOT / "build" / "trim" / corner
     out.mkdir(parents=True, exist_ok=True)
 
+    # Calibrate and keep the codes through a trim record
     folder = sim("trim", corner, {})
-    lines = [line for line in (folder / "logic.log").read_text().splitlines() if line.startswith("cal ")]
-    if len(lines) != 1:
-        sys.exit("the calibration left no codes")
-    codes = [int(value) for value in lines[0].split()[2:]]
+    log = converter.read_logic_log(folder / "logic.log")
+    if len(log["cals"]) != 1:
+        sys.exit(f"{len(log['cals'])} calibrations ended in the trim run, one expected")
+    codes = log["cals"][0][1]
     record = out / "part.trim"
     trimfile.write(record, codes)
-    codes = trimfile.read(record)
+    if trimfile.read(record) != codes:
+        sys.exit(f"{record} reads back other codes than were written")
 
-    before = jumps(sim("ramp", corner, {"WASPCAL_SKEW": "1"}))
-    (out / "before.csv").write_text((ROOT / "build/signoff/waspcal.sim.ramp/spec/ramp" / corner / "ramp.csv").read_text())
-    after = jumps(sim("ramp", corner, {"WASPCAL_SKEW": "1", "WASPCAL_TRIM": str(record)}))
+    # Reconvert without and with the codes
+    before = jumps(sim("ramp", corner, {"WASPCAL_SKEW": "1"}), out / "before.csv")
+    after = jumps(sim("ramp", corner, {"WASPCAL_SKEW": "1", "WASPCAL_TRIM": str(record)}), out / "after.csv")
 
-    print(f"{'boundary':>9} {'before':>8} {'after':>8}   (LSB, stage-1 comparator k)")
-    for key in sorted(before):
-        print(f"{key + 3:>9} {before[key]:8.3f} {after.get(key, float('nan')):8.3f}")
-    # comparator 2 switches C2 and comparator 5 switches C5
-    remaining = {k: after[k - 3] for k in (2, 5) if abs(after[k - 3]) >= LIMIT}
-    if remaining:
-        sys.exit(f"jumps remain after trim at comparators {sorted(remaining)}")
+    names = [f"C{k}" for k in COMPARATORS]
+    with open(out / "jumps.csv", "w") as handle:
+        handle.write("comparator,capacitor,before_lsb,after_lsb\n")
+        for k, name in zip(COMPARATORS, names):
+            handle.write(f"{k},{name},{before.get(name, math.nan):.4f},{after.get(name, math.nan):.4f}\n")
+    print(f"{'comparator':>10} {'capacitor':>9} {'before':>8} {'after':>8}   (LSB)")
+    for k, name in zip(COMPARATORS, names):
+        print(f"{k:>10} {name:>9} {before.get(name, math.nan):8.3f} {after.get(name, math.nan):8.3f}")
+
+    skewed = [f"C{k}" for k in sorted(converter.SKEW)]
+    failures = linearity.trim_failures(before, after, names, skewed, LIMIT)
+    if failures:
+        sys.exit("make trim failed:\n  " + "\n  ".join(failures))
+    print(f"make trim passed: {', '.join(skewed)} beyond {LIMIT} LSB before trim, "
+          f"every boundary below it after")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (MeasurementError, trimfile.TrimError) as error:
+        sys.exit(f"make trim failed: {error}")

@@ -107,3 +107,133 @@ Each finding is listed with its failing case, its severity, the fix and its cove
      - Every booster loop is broken in the three OTA benches, and phase_margin_deg is the lowest
        of the main and booster margins.
      - ota1_phase_margin, ota2_phase_margin and ota3_phase_margin rows.
+   * - R9
+     - The logic loads a stage's forced code and injection on a clock edge, and they reach the
+       switches while the stage still amplifies and the next stage still samples (about 3.3 ns
+       after the edge at tt), so the calibration measures a moving residue.
+     - blocker
+     - Each stage's forced code and injection selects pass a latch right after their input
+       buffers (gates.sp, inlatch), transparent only in the stage's sampling phase, and the
+       sequencer ends each stage's sequence with one discarded guard conversion.
+     - error_codes row (trim bench) at every corner; the phase-aware stand-in of tests/logic and
+       the planted logic fault (logic_racing_controls).
+   * - R10
+     - The stage-2 VCM gates (n1/p2) measure 91 kohm at ss, 1.71 V and 0 C, so the top plates
+       are still 28.7 mV apart when PH2E opens and the ramp misses by 31.8 LSB at ss.
+     - major
+     - Every plain reset gate of stage 2 and the 1.5-bit cell is sized for an RC of 15 ns or less
+       at ss (stage-2 top plates n8/p16, outputs n4/p8; cell top plates and outputs n2/p4).
+     - vcm_gates bench (each gate's RC on its load at every corner); top_diff_mv and out_diff_mv
+       figures of the ramp bench; function row at ss; error_codes row.
+   * - R11
+     - settle1 steps while the output common mode is still settling, and reads its settled value
+       in the next cycle.
+     - major
+     - Still to come with the block limits: the step after the common mode has settled, with
+       both values read in one long PH2.
+     - settling row (pending at ss and 0 C).
+   * - R12
+     - ota2_loop and ota3_loop omit the flip and short switches that sit in their loops.
+     - major
+     - Still to come with the block limits (loop benches built from the stages' own switches,
+       loop gates sized for 0.64 ns).
+     - ota2_phase_margin and ota3_phase_margin rows (listed as still to come).
+   * - R13
+     - Nothing presets CMC, so the output common mode starts 612 mV high and halves each cycle.
+     - minor
+     - While the logic is in reset, each stage ties CMC to VBCM in its output-reset phase
+       (stage1, stage2, stage15), so the sense capacitors start at VCM - VBCM.
+     - startup row of the ramp bench, recorded before and after in README.md.
+   * - R14
+     - Aperture skew and comparator kickback take 28 and 32 mV of the 75 mV stage-1 redundancy.
+     - major
+     - Still to come with the block limits (skew and kickback measured at ss and budgeted).
+     - listed as still to come.
+   * - R15
+     - The bootstrap discharge cascode sees up to VIN + VDD, and the switch briefly ties IN to
+       VSS at turn-off.
+     - major
+     - Still to come with the block limits.
+     - listed as still to come.
+   * - R16
+     - The logic bench reads every control at one instant and requires the racing edges, and its
+       stuck-low CRC case checks the bench's own CRC function.
+     - major
+     - The stand-in takes each control through the stage's latch in its sampling phase and fails
+       any control that changes within 5 ns of the latch's closing edge. The stuck-low case
+       drives the design's own scan.
+     - tests/logic (make test); planted logic fault.
+   * - R17
+     - make trim checks two of six applied boundaries and never checks the jumps before trim.
+     - major
+     - make trim fails unless the jumps at C2 and C5 exceed the limit before trim and every
+       boundary's jump is within it after.
+     - make trim, with its printed jumps in README.md.
+   * - R18
+     - A stage-2 fault reads as a uniform stage-1 error.
+     - minor
+     - The trim bench writes all sixteen codes beside their netlist values (trim.csv) and prints
+       stage2_max_error_lsb.
+     - trim bench figures.
+   * - R19
+     - value[12:3] truncation puts every transition 0.25 LSB early.
+     - minor
+     - The logic removes the half raw LSB of the flash offset exactly.
+     - a code-transition case of the Icarus logic bench.
+   * - R20
+     - A whole-converter run costs about 50 CPU-minutes against 12 planned.
+     - major
+     - KLU, xtrtol 7 and a 5 ns largest step in every transient deck, the common-mode preset for
+       a shorter lead-in, and a looser reltol only after a code-for-code check.
+     - each bench's CPU time and the whole CI's total in README.md.
+   * - R21
+     - The typical ramp misses by 1.13 LSB, at the two subranges next to the outer ones.
+     - major
+     - Traced to R23: the flash did not convert, so the converter resolved 2 LSB.
+     - function_typical row.
+   * - R22
+     - The 1% skew reaches the stage-1 residue but not the code.
+     - blocker
+     - The co-simulation log records each cal conversion (calconv lines), the trim bench writes
+       them to calconv.csv, and the loss was traced to R23 and R9.
+     - error_codes row, with expected codes near plus and minus 1.28 LSB.
+   * - R23
+     - The flash field read 0000111 at every ramp point, and the last cell left decisions at 0
+       with its input 43 mV past the threshold.
+     - blocker
+     - The comparators of the 1.5-bit cells and the flash latch on the early edge, while the
+       flip-around cell that drives them is still in its loop, with a small input pair and
+       reservoir capacitors against the tails' common-mode kick (stage15, flash3, strongarm).
+     - backend bench (cell 5, cell 6 and the flash at fourteen known residues, every corner);
+       function_typical and error_codes rows.
+   * - P1
+     - A latch on the switch drives would hold them through the phase edges that make the
+       injection and the forced code act.
+     - blocker
+     - The latch holds the logic bits right after the input buffers, ahead of dacsel, the Cs0
+       gates and the Ccal gate; the phase gates after it still move the switches.
+     - error_codes row; phase-aware stand-in of tests/logic.
+   * - P2
+     - The decision-error budget took 5 ns of skew and 15 mV of kickback against 6.9 ns and
+       32 mV measured.
+     - major
+     - Still to come with the block limits.
+     - listed as still to come.
+   * - P3
+     - One RC rule for every VCM gate admits loop switches that fail the margins.
+     - major
+     - Plain resets are sized to 15 ns (vcm_gates). The loop switches (0.64 ns) and the stage-1
+       top plate within the skew budget are still to come with the block limits.
+     - vcm_gates bench; loop rows listed as still to come.
+   * - P4
+     - The three solver settings alone give 3.7 times at best, short of 12 CPU-minutes a run.
+     - major
+     - Fewer cycles from the common-mode preset, and a looser reltol only after a code-for-code
+       check.
+     - each bench's CPU time in README.md.
+   * - P5
+     - A terminal-to-terminal rule on the bootstrap cannot be met gate to body.
+     - major
+     - The 1.98 V limit holds gate to source, gate to drain and drain to source. The bootstrap
+       bench's stress figure is still to come with the block limits.
+     - listed as still to come.

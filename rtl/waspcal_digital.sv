@@ -22,8 +22,10 @@ module waspcal_digital (
     // -------------------------------------------------------------------------
     // Constants and types
     // -------------------------------------------------------------------------
-    localparam logic [7:0] REST_CODE = 8'b0000_1111;
-    localparam logic [3:0] LAST_MEAS = 4'd9;
+    localparam logic [7:0]  REST_CODE  = 8'b0000_1111;
+    localparam logic [10:0] IDLE_CTRL  = {3'b000, REST_CODE};
+    localparam logic [3:0]  LAST_MEAS  = 4'd9;
+    localparam logic [3:0]  GUARD_MEAS = 4'd10;
 
     typedef enum logic [1:0] {
         IDLE = 2'd0,
@@ -49,23 +51,30 @@ module waspcal_digital (
     // Helpers
     // -------------------------------------------------------------------------
 
-    // Measurement order: 0 is B+, 1 is B-, 2 + i is M_i
+    // Measurement order: 0 is B+, 1 is B-, 2 + i is M_i, 10 is the guard
     function automatic logic [7:0] forced_code(input logic [3:0] meas);
         logic [7:0] code;
         code = REST_CODE;
         if (meas >= 4'd2 && meas <= 4'd5)
             code[meas - 4'd2] = 1'b0;
-        else if (meas >= 4'd6)
+        else if (meas >= 4'd6 && meas <= LAST_MEAS)
             code[meas - 4'd2] = 1'b1;
         return code;
     endfunction
 
     function automatic logic inject_plus(input logic [3:0] meas);
-        return meas == 4'd0 || meas >= 4'd6;
+        return meas == 4'd0 || (meas >= 4'd6 && meas <= LAST_MEAS);
     endfunction
 
     function automatic logic inject_minus(input logic [3:0] meas);
         return meas == 4'd1 || (meas >= 4'd2 && meas <= 4'd5);
+    endfunction
+
+    // CAL, minus injection, plus injection, forced code
+    function automatic logic [10:0] stage_control(input logic active, input logic [3:0] meas);
+        if (active)
+            return {1'b1, inject_minus(meas), inject_plus(meas), forced_code(meas)};
+        return IDLE_CTRL;
     endfunction
 
     function automatic logic signed [4:0] popcount8(input logic [7:0] bits);
@@ -194,13 +203,15 @@ module waspcal_digital (
     // Sequencer
     // -------------------------------------------------------------------------
     // The state after a rising edge describes the conversion started there.
+    // Each stage's sequence ends with one guard conversion, so that its CAL
+    // bit, which the stage does not latch, falls while the next stage samples
+    // a result that is discarded.
     phase_t      phase_q, phase_d;
     logic [3:0]  meas_q, meas_d;
     logic [14:0] count_q, count_d;
     logic [3:0]  average_q, average_d;
     logic [14:0] last_count;
-    logic [10:0] stage1_ctrl_q, stage1_ctrl_d;
-    logic [10:0] stage2_ctrl_q;
+    logic [10:0] stage1_ctrl_q, stage2_ctrl_q;
 
     assign last_count = 15'((16'd1 << average_q) - 16'd1);
 
@@ -221,29 +232,21 @@ module waspcal_digital (
             end
 
             default: begin
-                if (count_q == last_count) begin
+                if (meas_q == GUARD_MEAS) begin
+                    meas_d  = '0;
                     count_d = '0;
-                    if (meas_q == LAST_MEAS) begin
-                        meas_d  = '0;
-                        if (phase_q == CAL2)
-                            phase_d = CAL1;
-                        else
-                            phase_d = IDLE;
-                    end else begin
-                        meas_d = meas_q + 4'd1;
-                    end
+                    if (phase_q == CAL2)
+                        phase_d = CAL1;
+                    else
+                        phase_d = IDLE;
+                end else if (count_q == last_count) begin
+                    meas_d  = meas_q + 4'd1;
+                    count_d = '0;
                 end else begin
                     count_d = count_q + 15'd1;
                 end
             end
         endcase
-    end
-
-    always_comb begin
-        if (phase_d == CAL1)
-            stage1_ctrl_d = {1'b1, inject_minus(meas_d), inject_plus(meas_d), forced_code(meas_d)};
-        else
-            stage1_ctrl_d = {3'b000, REST_CODE};
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -252,25 +255,25 @@ module waspcal_digital (
             meas_q        <= '0;
             count_q       <= '0;
             average_q     <= '0;
-            stage1_ctrl_q <= {3'b000, REST_CODE};
+            stage1_ctrl_q <= IDLE_CTRL;
         end else begin
             phase_q       <= phase_d;
             meas_q        <= meas_d;
             count_q       <= count_d;
             average_q     <= average_d;
-            stage1_ctrl_q <= stage1_ctrl_d;
+            stage1_ctrl_q <= stage_control(phase_d == CAL1, meas_d);
         end
     end
 
-    // Stage 2 amplifies half a cycle after stage 1, so its controls follow
-    // the same state on the falling edge.
+    // Stage 2's control latch is open while CLK is low and closes as stage 2
+    // samples, about 3 ns after the rising edge. Its controls are issued on
+    // the falling edge, half a cycle clear of that closing edge, as stage 1's
+    // are on the rising edge.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
-            stage2_ctrl_q <= {3'b000, REST_CODE};
-        else if (phase_q == CAL2)
-            stage2_ctrl_q <= {1'b1, inject_minus(meas_q), inject_plus(meas_q), forced_code(meas_q)};
+            stage2_ctrl_q <= IDLE_CTRL;
         else
-            stage2_ctrl_q <= {3'b000, REST_CODE};
+            stage2_ctrl_q <= stage_control(phase_q == CAL2, meas_q);
     end
 
     assign ctrl = {stage2_ctrl_q, stage1_ctrl_q};
@@ -324,7 +327,8 @@ module waspcal_digital (
     assign out_kind        = out_tag.kind;
     assign out_meas        = out_tag.meas;
 
-    // The flash term carries the half-step shift of its thresholds.
+    // With the flash thresholds half a step up, the -3 puts value in the middle
+    // of the flash step that was decided.
     always_comb begin
         value = 16'sd4096
               + 16'sd128 * cell_value(align_cell3)
@@ -361,6 +365,10 @@ module waspcal_digital (
     logic [9:0] value_code;
     logic [9:0] code_d;
 
+    // The flash resolves half an LSB, and its step edges fall a quarter LSB
+    // either side of every ideal code transition. No offset on value can move
+    // a transition onto its ideal place, and truncation leaves each one
+    // exactly 0.25 LSB low.
     assign value_code = value[12:3];
 
     always_comb begin
@@ -406,7 +414,7 @@ module waspcal_digital (
     logic               measuring;
     logic [3:0]         capacitor;
 
-    assign measuring = out_tag.kind == KIND_CAL1 || out_tag.kind == KIND_CAL2;
+    assign measuring = (out_kind == KIND_CAL1 || out_kind == KIND_CAL2) && out_meas != GUARD_MEAS;
     assign total     = (out_tag.first ? 32'sd0 : accumulator) + 32'(value);
     assign capacitor = out_tag.meas - 4'd2;
     assign rounded_low = rounded[7:0];
@@ -439,26 +447,24 @@ module waspcal_digital (
             cal_codes   <= '0;
             cal_done    <= 1'b0;
         end else begin
-            cal_done <= 1'b0;
+            cal_done <= out_kind == KIND_CAL1 && out_meas == GUARD_MEAS;
             if (measuring) begin
                 accumulator <= total;
                 if (out_tag.last) begin
-                    if (out_tag.meas == 4'd0)
+                    if (out_meas == 4'd0)
                         base_plus <= total;
-                    else if (out_tag.meas == 4'd1)
+                    else if (out_meas == 4'd1)
                         base_minus <= total;
                     else begin
                         for (int i = 0; i < 8; i++) begin
                             if (capacitor[2:0] == i[2:0]) begin
-                                if (out_tag.kind == KIND_CAL1)
+                                if (out_kind == KIND_CAL1)
                                     cal_codes[127 - 8*i -: 8] <= new_code;
                                 else
                                     cal_codes[63 - 8*i -: 8] <= new_code;
                             end
                         end
                     end
-                    if (out_tag.kind == KIND_CAL1 && out_tag.meas == LAST_MEAS)
-                        cal_done <= 1'b1;
                 end
             end
         end

@@ -1,11 +1,14 @@
 # ------------------------------------------------------------------------------
 # test_capcodes.py  expected error codes from capacitor values
 # ------------------------------------------------------------------------------
+from pathlib import Path
+
 import pytest
 
-from waspcal.capcodes import expected_codes, mim_sizes
+from waspcal.capcodes import expected_codes, largest_distance, mim_sizes
 from waspcal.linearity import MeasurementError
 
+ROOT = Path(__file__).resolve().parent.parent
 UNIT = 40e-15
 
 
@@ -76,3 +79,38 @@ def test_sizes_read_from_netlist():
 def test_garbled_netlist_fails(text):
     with pytest.raises(MeasurementError):
         mim_sizes(text)
+
+
+def kit_values(sizes):
+    # the kit's area-only MIM model at nominal
+    return {name: 2e-15 * (width + 0.15) * (length + 0.15) for name, (width, length) in sizes.items()}
+
+
+def test_stage2_netlist_gives_zero_codes_and_a_skew_a_quarter_of_stage1():
+    sizes = mim_sizes((ROOT / "analog" / "stage2.sp").read_text())
+    assert all(f"XCF{side}{unit}" in sizes for side in "PN" for unit in range(4))
+    assert all(f"XC{k}{half}{side}" in sizes for side in "PN" for half in "AB" for k in range(8))
+    values = kit_values(sizes)
+    assert expected_codes(values, stage=2) == pytest.approx([0] * 8, abs=1e-9)
+    codes = expected_codes(skew(values, 3, 1.01), stage=2)
+    assert codes[3] == pytest.approx(0.32)
+    assert codes[4] == pytest.approx(0, abs=1e-9)
+
+
+def test_largest_distance_in_either_order_and_sign():
+    measured = [0.5, -1.5, 1.25, 0.0]
+    expected = [0.0, 0.0, 0.0, 0.25]
+    assert largest_distance(measured, expected) == pytest.approx(1.5)
+    assert largest_distance(measured[::-1], expected[::-1]) == pytest.approx(1.5)
+    assert largest_distance(expected, measured) == pytest.approx(1.5)
+    assert largest_distance([1.28, 0.0], [1.28, 0.0]) == 0
+
+
+@pytest.mark.parametrize("measured, expected", [
+    ([], []),
+    ([0.0, 1.0], [0.0]),
+    ([0.0, float("nan")], [0.0, 0.0]),
+])
+def test_largest_distance_of_garbled_records_fails(measured, expected):
+    with pytest.raises(MeasurementError):
+        largest_distance(measured, expected)

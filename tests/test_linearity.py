@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from waspcal.linearity import MeasurementError, best_fit_error, subrange_jumps
+from waspcal.linearity import MeasurementError, best_fit_error, subrange_jumps, trim_failures
 
 
 def test_perfect_line_has_no_error():
@@ -99,3 +99,54 @@ def test_jump_doubles_with_its_cause():
 def test_jumps_of_garbled_record_fail():
     with pytest.raises(MeasurementError):
         subrange_jumps([0.1, 0.2, 0.3], [1, 2], [0, 0, 1])
+
+
+BOUNDARIES = ["C1", "C2", "C3", "C4", "C5", "C6"]
+SKEWED = ["C2", "C5"]
+
+
+def jumps_of(**values):
+    jumps = dict.fromkeys(BOUNDARIES, 0.0)
+    jumps.update(values)
+    return jumps
+
+
+def test_trim_that_removes_the_skew_passes():
+    before = jumps_of(C2=1.28, C5=-1.28, C3=0.2)
+    after = jumps_of(C2=0.1, C5=-0.3, C3=0.2)
+    assert trim_failures(before, after, BOUNDARIES, SKEWED, 0.64) == []
+
+
+def test_skew_not_seen_before_trim_fails():
+    failures = trim_failures(jumps_of(C2=1.28, C5=-0.5), jumps_of(), BOUNDARIES, SKEWED, 0.64)
+    assert len(failures) == 1 and "C5" in failures[0]
+    failures = trim_failures(jumps_of(C2=0.5, C5=-1.28), jumps_of(), BOUNDARIES, SKEWED, 0.64)
+    assert len(failures) == 1 and "C2" in failures[0]
+
+
+def test_untrimmed_boundary_of_either_sign_fails_even_if_not_skewed():
+    before = jumps_of(C2=1.28, C5=-1.28)
+    for value in (5.0, -5.0, 0.7, -0.7):
+        failures = trim_failures(before, jumps_of(C3=value), BOUNDARIES, SKEWED, 0.64)
+        assert len(failures) == 1 and "C3" in failures[0]
+    failures = trim_failures(before, jumps_of(C1=5.0, C6=-5.0), BOUNDARIES, SKEWED, 0.64)
+    assert len(failures) == 2
+
+
+def test_jump_at_the_limit_after_trim_fails():
+    before = jumps_of(C2=1.28, C5=-1.28)
+    assert trim_failures(before, jumps_of(C4=0.64), BOUNDARIES, SKEWED, 0.64)
+    assert trim_failures(before, jumps_of(C4=0.63), BOUNDARIES, SKEWED, 0.64) == []
+
+
+def test_missing_or_garbled_boundary_fails():
+    before = jumps_of(C2=1.28, C5=-1.28)
+    after = jumps_of()
+    del after["C6"]
+    assert trim_failures(before, after, BOUNDARIES, SKEWED, 0.64)
+    assert trim_failures(before, jumps_of(C1=float("nan")), BOUNDARIES, SKEWED, 0.64)
+    partial = dict(before)
+    del partial["C2"]
+    assert trim_failures(partial, jumps_of(), BOUNDARIES, SKEWED, 0.64)
+    with pytest.raises(MeasurementError):
+        trim_failures(before, jumps_of(), BOUNDARIES, ["C7"], 0.64)

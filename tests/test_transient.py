@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from waspcal.linearity import MeasurementError
-from waspcal.transient import average_power, read_wrdata, startup_cycles
+from waspcal.transient import (average_power, cycle_edges, edge_difference, falling_edges, largest_difference,
+                              read_wrdata, startup_cycles)
 
 PERIOD = 400e-9
 
@@ -88,3 +89,95 @@ def test_wrdata_short_or_garbled_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasurementError):
         read_wrdata(path)
+
+
+def clock(periods=5, high=0.5, vdd=1.8, step=0.1e-9, edge=1e-9):
+    """Clock of the given period count with 1 ns edges, high for the first part of each period."""
+    points = [(0.0, 0.0)]
+    for index in range(periods):
+        start = index * PERIOD
+        points += [(start + 10e-9, 0.0), (start + 10e-9 + edge, vdd),
+                   (start + high * PERIOD, vdd), (start + high * PERIOD + edge, 0.0)]
+    time = np.arange(0, periods * PERIOD, step)
+    return time, np.interp(time, *zip(*points))
+
+
+def test_falling_edges_at_their_crossing():
+    time, wave = clock()
+    edges = falling_edges(time, wave, 0.9, 0, time[-1])
+    assert edges == pytest.approx(np.arange(5) * PERIOD + 200.5e-9, abs=1e-13)
+
+
+def test_rising_edges_are_not_taken():
+    time, wave = clock()
+    edges = falling_edges(time, 1.8 - wave, 0.9, 0, time[-1])
+    assert edges == pytest.approx(np.arange(5) * PERIOD + 10.5e-9, abs=1e-13)
+
+
+def test_falling_edges_keep_to_the_window():
+    time, wave = clock()
+    edges = falling_edges(time, wave, 0.9, PERIOD, 3 * PERIOD)
+    assert edges == pytest.approx(np.array([1, 2]) * PERIOD + 200.5e-9, abs=1e-13)
+
+
+@pytest.mark.parametrize("values", [[0, 1], [0, float("nan"), 1]])
+def test_falling_edges_of_garbled_wave_fail(values):
+    with pytest.raises(MeasurementError):
+        falling_edges([0, 1e-9, 2e-9], values, 0.5, 0, 2e-9)
+
+
+def test_cycle_edges_accepts_a_regular_train():
+    edges = np.arange(5) * PERIOD + 200e-9
+    assert list(cycle_edges(edges, PERIOD, 5)) == list(edges)
+
+
+def test_missing_or_extra_edge_fails():
+    edges = np.arange(6) * PERIOD + 200e-9
+    with pytest.raises(MeasurementError):
+        cycle_edges(np.delete(edges, 3), PERIOD, 6)
+    with pytest.raises(MeasurementError):
+        cycle_edges(np.delete(edges, 3), PERIOD, 5)
+    with pytest.raises(MeasurementError):
+        cycle_edges(np.sort(np.append(edges[:-1], 1.3 * PERIOD)), PERIOD, 6)
+    with pytest.raises(MeasurementError):
+        cycle_edges([], PERIOD, 3)
+
+
+def test_largest_difference_picks_the_worst_of_either_sign_in_either_order():
+    time = np.linspace(0, 4e-6, 4001)
+    plus = np.full_like(time, 0.9)
+    minus = np.full_like(time, 0.9)
+    plus[1000] += 0.004
+    minus[3000] += 0.012
+    forward = largest_difference(time, plus, minus, [1e-6, 3e-6])
+    backward = largest_difference(time, plus, minus, [3e-6, 1e-6])
+    assert forward == pytest.approx(0.012, abs=1e-12)
+    assert backward == pytest.approx(0.012, abs=1e-12)
+    assert largest_difference(time, plus, minus, [1e-6]) == pytest.approx(0.004, abs=1e-12)
+    assert largest_difference(time, minus, plus, [1e-6]) == pytest.approx(0.004, abs=1e-12)
+
+
+def test_largest_difference_without_instants_or_outside_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasurementError):
+        largest_difference(time, time, time, [])
+    with pytest.raises(MeasurementError):
+        largest_difference(time, time, time, [2e-6])
+
+
+def test_edge_difference_reads_at_the_falling_edge():
+    time, wave = clock()
+    # a 5 mV difference where the clock falls, 50 mV where it rises
+    difference = np.where(np.abs((time % PERIOD) - 200.5e-9) < 0.3e-9, 0.005, 0.0)
+    difference += np.where(np.abs((time % PERIOD) - 10.5e-9) < 0.3e-9, 0.050, 0.0)
+    plus, minus = 0.9 + difference / 2, 0.9 - difference / 2
+    assert edge_difference(time, wave, plus, minus, 0.9, 0, PERIOD, 5) == pytest.approx(0.005, abs=1e-12)
+    assert edge_difference(time, 1.8 - wave, plus, minus, 0.9, 0, PERIOD, 5) == pytest.approx(0.05, abs=1e-12)
+
+
+def test_edge_difference_with_a_lost_edge_fails():
+    time, wave = clock()
+    wave = wave.copy()
+    wave[(time > 2 * PERIOD) & (time < 3 * PERIOD)] = 1.8
+    with pytest.raises(MeasurementError):
+        edge_difference(time, wave, wave, wave, 0.9, 0, PERIOD, 5)

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # capcodes.py  expected error codes from the netlist's capacitors
 # ------------------------------------------------------------------------------
+import math
 import re
 
 from .linearity import MeasurementError
@@ -48,3 +49,13 @@ def expected_codes(values, stage=1):
         ratio = sum(_side_sum(values, [f"XC{k}A{side}", f"XC{k}B{side}"]) / feedback[side] for side in "PN")
         codes.append(STEP_LSB[stage] * (ratio - 1.0))
     return codes
+
+
+def largest_distance(measured, expected):
+    """Largest distance of a measured code from its expected code, in LSB."""
+    if len(measured) != len(expected) or len(measured) == 0:
+        raise MeasurementError("measured and expected codes must be two equal records")
+    distances = [abs(got - want) for got, want in zip(measured, expected)]
+    if not all(math.isfinite(distance) for distance in distances):
+        raise MeasurementError("a code is not a number")
+    return max(distances)

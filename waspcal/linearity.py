@@ -43,3 +43,24 @@ def subrange_jumps(inputs, codes, subranges):
     offsets = dict(zip(present, solution[1:]))
     return {upper: float(offsets[upper] - offsets[lower])
             for lower, upper in zip(present, present[1:]) if upper == lower + 1}
+
+
+def trim_failures(before, after, boundaries, skewed, limit):
+    """Reasons that a trim falls short, from the jumps before and after it,
+    each a dict keyed by boundary. A skewed boundary must jump by more than
+    limit before trim, and every boundary by less than limit after it. A
+    boundary missing from either record is a failure."""
+    failures = []
+    for name, jumps in (("before", before), ("after", after)):
+        missing = [key for key in boundaries if key not in jumps or not np.isfinite(jumps[key])]
+        if missing:
+            failures.append(f"no jump {name} trim at {', '.join(map(str, missing))}")
+    for key in skewed:
+        if key not in boundaries:
+            raise MeasurementError(f"skewed boundary {key} is not among the boundaries")
+        if key in before and np.isfinite(before[key]) and abs(before[key]) <= limit:
+            failures.append(f"{key} jumps {before[key]:+.3f} LSB before trim, within {limit}")
+    for key in boundaries:
+        if key in after and np.isfinite(after[key]) and abs(after[key]) >= limit:
+            failures.append(f"{key} jumps {after[key]:+.3f} LSB after trim, not below {limit}")
+    return failures

@@ -31,6 +31,48 @@ def sample_at(time, values, instants):
     return np.interp(instants, time, values)
 
 
+def falling_edges(time, values, level, start, stop):
+    """Instants between start and stop where values fall through level,
+    interpolated between the samples on either side."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasurementError("a wave needs two or more samples on its own time axis")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasurementError("a wave holds a value that is not a number")
+    above = values > level
+    index = np.flatnonzero(above[:-1] & ~above[1:])
+    before, after = values[index], values[index + 1]
+    instants = time[index] + (before - level) / (before - after) * (time[index + 1] - time[index])
+    return instants[(instants >= start) & (instants <= stop)]
+
+
+def cycle_edges(edges, period, count, tolerance=0.1):
+    """The edges, checked to be exactly count of them, one period apart."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) != count:
+        raise MeasurementError(f"{len(edges)} edges found, {count} expected")
+    spacing = np.diff(edges)
+    if np.any(np.abs(spacing - period) > tolerance * period):
+        raise MeasurementError("an edge is missing or doubled, edges are not one period apart")
+    return edges
+
+
+def largest_difference(time, plus, minus, instants):
+    """Largest magnitude of plus - minus at the instants."""
+    if len(instants) == 0:
+        raise MeasurementError("no instant to sample")
+    difference = np.asarray(plus, dtype=float) - np.asarray(minus, dtype=float)
+    return float(np.max(np.abs(sample_at(time, difference, instants))))
+
+
+def edge_difference(time, phase, plus, minus, level, start, period, count):
+    """Largest magnitude of plus - minus where the phase falls, which it must
+    do count times, one period apart, from start."""
+    edges = falling_edges(time, phase, level, start, start + count * period)
+    return largest_difference(time, plus, minus, cycle_edges(edges, period, count))
+
+
 def startup_cycles(time, common_modes, instants, target, window=0.020):
     """Cycles until every common mode lies within window of target at every
     later instant, one instant at the end of each cycle. A circuit that is on

@@ -141,7 +141,7 @@ XB0  c0  n0  vpwr 0 ctrl_buffer
 .control
 save clk dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid busy scan scanv
 + c21 c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 vpwr
-tran 1n 71u 0 2n
+tran 1n 72u 0 2n
 
 * Words from the bridged outputs
 let half = 0.5 * v(vpwr)
@@ -158,7 +158,7 @@ let stage1 = 1024*(v(c10) gt half) + 512*(v(c9) gt half) + 256*(v(c8) gt half)
 let scanbit = v(scan) gt half
 
 * Expected words: time, code, flags (dvalid busy scan_out scan_valid), stage-2 and stage-1 controls
-compose at_ns     values  900  4000 5500 6300 9500 12900 15300 15700 18500 70000
+compose at_ns     values  900  4000 5500 6300 9900 13300 16100 16500 19300 70800
 compose want_code values    0   673  673  673  673   673   673   673   673   673
 compose want_flag values    0     8    4    4    4     4    11     9    11     8
 compose want_ctl2 values   15    15 1295 1550   15    15    15    15    15    15
@@ -188,12 +188,12 @@ while k < length(at_ns)
   let k = k + 1
 end
 
-* CRC byte: frame bits 128 to 135, one per 400 ns from the first bit at 15.3 us
+* CRC byte: frame bits 128 to 135, one per 400 ns from the first bit at 16.1 us
 let crc = 0
 let j = 0
 while j < 8
   let got_bit = -1
-  let t = 15.3e-6 + (128 + j) * 400e-9
+  let t = 16.1e-6 + (128 + j) * 400e-9
   meas tran got_bit find scanbit at=$&t
   let crc = 2 * crc + got_bit
   let j = j + 1

@@ -70,17 +70,32 @@ module waspcal_cosim #(
     // that set dvalid, because outputs are not settled at the rising edge.
     // The aligned raw bits still hold the logged conversion at the rising
     // edge that sets dvalid, because the core updates them after this read.
-    logic [26:0] raw_at_edge;
+    // A calibration conversion is logged the same way, from the rising edge
+    // at which the accumulator takes its value. Measurement 10 is the guard,
+    // whose value is discarded.
+    logic [26:0]        raw_at_edge;
+    logic               stage1_at_edge, stage2_at_edge;
+    logic [3:0]         meas_at_edge;
+    logic signed [15:0] value_at_edge;
 
     always @(posedge held[161]) begin
-        edge_time   = $realtime;
-        raw_at_edge = {core.align_flash, core.align_cell6, core.align_cell5, core.align_cell4,
-                       core.align_cell3, core.align_stage2, core.align_stage1};
+        edge_time      = $realtime;
+        raw_at_edge    = {core.align_flash, core.align_cell6, core.align_cell5, core.align_cell4,
+                          core.align_cell3, core.align_stage2, core.align_stage1};
+        stage1_at_edge = core.out_kind == core.KIND_CAL1;
+        stage2_at_edge = core.out_kind == core.KIND_CAL2;
+        meas_at_edge   = core.out_meas;
+        value_at_edge  = core.value;
     end
 
     always @(negedge held[161]) begin
         if (dvalid === 1'b1 && log_file != 0) begin
             $fdisplay(log_file, "code %0.1f %0d %0d", edge_time, dout, raw_at_edge);
+            $fflush(log_file);
+        end
+        if ((stage1_at_edge === 1'b1 || stage2_at_edge === 1'b1) && held[160] === 1'b1 && log_file != 0) begin
+            $fdisplay(log_file, "calconv %0.1f %0d %0d %0d %0d", edge_time, stage1_at_edge ? 1 : 2,
+                      meas_at_edge, raw_at_edge, value_at_edge);
             $fflush(log_file);
         end
     end

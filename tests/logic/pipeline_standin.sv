@@ -10,14 +10,20 @@ module pipeline_standin (
 );
 
     // -------------------------------------------------------------------------
-    // Levels
+    // Levels and timing
     // -------------------------------------------------------------------------
-    localparam real        VREF      = 0.6;
-    localparam real        LSB       = 2.0 * VREF / 1024.0;
-    localparam real        SWING     = 1.1 * VREF;
-    localparam logic [7:0] REST_CODE = 8'b0000_1111;
-    localparam int         DEPTH     = 16384;
-    localparam real        DECISION  = 10.0;
+    localparam real        VREF         = 0.6;
+    localparam real        LSB          = 2.0 * VREF / 1024.0;
+    localparam real        SWING        = 1.1 * VREF;
+    localparam logic [7:0] REST_CODE    = 8'b0000_1111;
+    localparam int         DEPTH        = 16384;
+    localparam real        HALF_PERIOD  = 200.0;
+    localparam real        UNKNOWN_LEAD = 2.0;
+    localparam real        DECISION     = 10.0;
+    localparam real        BRIDGE_DELAY = 3.4;
+    localparam real        PHASE_DELAY  = 3.0;
+    localparam real        HOLD_WINDOW  = 5.0;
+    localparam int         HOLD_REPORTS = 4;
 
     // -------------------------------------------------------------------------
     // Settings, written by the testbench
@@ -41,6 +47,10 @@ module pipeline_standin (
     logic [26:0] raw_log [DEPTH];
     logic [10:0] stage1_ctrl_log [DEPTH];
     logic [10:0] stage2_ctrl_log [DEPTH];
+    logic        disturbed1 [DEPTH];
+    logic        disturbed2 [DEPTH];
+    realtime     sample_time1 [DEPTH];
+    realtime     sample_time2 [DEPTH];
 
     real residue1 [16];
     real residue2 [16];
@@ -112,33 +122,159 @@ module pipeline_standin (
     endfunction
 
     // -------------------------------------------------------------------------
-    // Stage timing
+    // Phases and control inputs
     // -------------------------------------------------------------------------
-    // Each stage latches 198 ns after the edge that opens its sampling phase.
-    // Its bits are unknown for DECISION ns after that, so a register on the
-    // clock edge next to the latch event takes X.
-    int edges;
+    // Every phase ends PHASE_DELAY after its CLK edge, and each stage takes its
+    // sample and latches its comparators then. Odd stages sample in PH1 (CLK
+    // high), even stages in PH2. The logic's outputs reach the stages
+    // BRIDGE_DELAY after the edge that sets them.
+    int          edges;
+    logic        phase1;
+    logic [21:0] ctrl_in;
+    logic [9:0]  latch1, latch2;
+
+    initial edges = 0;
 
     always @(posedge clk)
         edges = edges + 1;
 
-    initial edges = 0;
+    always @(clk)
+        phase1 <= #(PHASE_DELAY) clk;
 
-    // Stage 1: samples in PH1 of cycle n, latches at t_n + 198
+    always @(ctrl)
+        ctrl_in <= #(BRIDGE_DELAY) ctrl;
+
+    // Forced code and injections pass a latch open in the stage's own sampling
+    // phase. CAL (bits 10 and 21) is not latched.
+    always @(phase1 or ctrl_in[9:0])
+        if (phase1 === 1'b1)
+            latch1 = ctrl_in[9:0];
+
+    always @(phase1 or ctrl_in[20:11])
+        if (phase1 === 1'b0)
+            latch2 = ctrl_in[20:11];
+
+    // -------------------------------------------------------------------------
+    // Hold check of the cal controls
+    // -------------------------------------------------------------------------
+    // A control that changes within HOLD_WINDOW of the closing edge of its
+    // stage's latch races the sample. Changes from or to X at power-up and
+    // reset are not counted.
+    int          changes1, changes2;
+    int          hold_errors1, hold_errors2;
+    realtime     change1, change2, close1, close2;
+    realtime     cal_change1, cal_change2;
+    logic [10:0] previous1, previous2;
+    logic        previous_phase;
+
+    initial begin
+        changes1     = 0;
+        changes2     = 0;
+        hold_errors1 = 0;
+        hold_errors2 = 0;
+        change1      = -1.0e9;
+        change2      = -1.0e9;
+        close1       = -1.0e9;
+        close2       = -1.0e9;
+        cal_change1  = -1.0e9;
+        cal_change2  = -1.0e9;
+    end
+
+    task automatic hold_error(input int stage, input realtime change, input realtime close);
+        if (stage == 1)
+            hold_errors1++;
+        else
+            hold_errors2++;
+        if (hold_errors1 + hold_errors2 <= HOLD_REPORTS)
+            $display("      hold: stage-%0d control changed at %0.1f ns, its latch closed at %0.1f ns",
+                     stage, change, close);
+    endtask
+
+    always @(ctrl_in[10:0]) begin
+        if (!$isunknown(previous1) && !$isunknown(ctrl_in[10:0])) begin
+            change1 = $realtime;
+            changes1++;
+            if (change1 - close1 < HOLD_WINDOW)
+                hold_error(1, change1, close1);
+            if (previous1[10] !== ctrl_in[10])
+                cal_change1 = $realtime;
+        end
+        previous1 = ctrl_in[10:0];
+    end
+
+    always @(ctrl_in[21:11]) begin
+        if (!$isunknown(previous2) && !$isunknown(ctrl_in[21:11])) begin
+            change2 = $realtime;
+            changes2++;
+            if (change2 - close2 < HOLD_WINDOW)
+                hold_error(2, change2, close2);
+            if (previous2[10] !== ctrl_in[21])
+                cal_change2 = $realtime;
+        end
+        previous2 = ctrl_in[21:11];
+    end
+
+    always @(phase1) begin
+        if (previous_phase === 1'b1 && phase1 === 1'b0) begin
+            close1 = $realtime;
+            if (close1 - change1 < HOLD_WINDOW)
+                hold_error(1, change1, close1);
+        end
+        if (previous_phase === 1'b0 && phase1 === 1'b1) begin
+            close2 = $realtime;
+            if (close2 - change2 < HOLD_WINDOW)
+                hold_error(2, change2, close2);
+        end
+        previous_phase = phase1;
+    end
+
+    // -------------------------------------------------------------------------
+    // Unlatched CAL bits against the next stage's sample
+    // -------------------------------------------------------------------------
+    // A conversion is marked disturbed when its stage's CAL bit changes between
+    // HOLD_WINDOW before the stage's own sample and HOLD_WINDOW after the next
+    // stage samples its residue. The mark is set once that window has closed.
+    always @(posedge phase1) begin : stage1_window
+        int n;
+        #(HOLD_WINDOW);
+        n = edges - 2;
+        if (n >= 0)
+            disturbed1[n % DEPTH] = cal_change1 >= sample_time1[n % DEPTH] - HOLD_WINDOW;
+    end
+
+    always @(negedge phase1) begin : stage2_window
+        int n;
+        #(HOLD_WINDOW);
+        n = edges - 2;
+        if (n >= 0)
+            disturbed2[n % DEPTH] = cal_change2 >= sample_time2[n % DEPTH] - HOLD_WINDOW;
+    end
+
+    // -------------------------------------------------------------------------
+    // Stages
+    // -------------------------------------------------------------------------
+    // A stage's bits are unknown from UNKNOWN_LEAD before the CLK edge that
+    // ends its sampling phase until DECISION after its sample, so a register
+    // on that edge takes X.
+
+    // Stage 1: samples in PH1 of cycle n
     always @(posedge clk) begin : stage1
         int          n;
         real         v;
         logic [5:0]  bits;
         logic [7:0]  code;
 
-        #198;
+        #(HALF_PERIOD - UNKNOWN_LEAD);
         n = edges - 1;
-        stage1_ctrl_log[n % DEPTH] = ctrl[10:0];
-        if (ctrl[10]) begin
-            v    = (real'(ctrl[8]) - real'(ctrl[9])) * VREF / 8.0 * (1.0 + inject_error1);
+        raw[5:0] = 'x;
+        @(negedge phase1);
+        sample_time1[n % DEPTH]    = $realtime;
+        stage1_ctrl_log[n % DEPTH] = {ctrl_in[10], latch1};
+        if (ctrl_in[10]) begin
+            v    = (real'(latch1[8]) - real'(latch1[9])) * VREF / 8.0 * (1.0 + inject_error1);
             v   += noise_lsb * LSB * gaussian();
             bits = $random(seed);
-            code = ctrl[7:0];
+            code = latch1[7:0];
             sampled[n % DEPTH] = 0.0;
         end else begin
             v = input_voltage + noise_lsb * LSB * gaussian();
@@ -148,27 +284,29 @@ module pipeline_standin (
             code = {1'b0, bits, 1'b1};
         end
         residue1[n % 16] = clip(4.0 * v - VREF * dac_steps(code, 1));
-        raw[5:0] = 'x;
         raw[5:0] <= #(DECISION) bits;
         raw_log[n % DEPTH] = 'x;
         raw_log[n % DEPTH][5:0] = bits;
     end
 
-    // Stage 2: samples in PH2 of cycle n, latches at t_n + 398
+    // Stage 2: samples stage 1's residue in PH2 of cycle n
     always @(negedge clk) begin : stage2
         int          n;
         real         v;
         logic [5:0]  bits;
         logic [7:0]  code;
 
-        #198;
+        #(HALF_PERIOD - UNKNOWN_LEAD);
         n = edges - 1;
         if (n >= 0) begin
-            stage2_ctrl_log[n % DEPTH] = ctrl[21:11];
-            if (ctrl[21]) begin
-                v    = (real'(ctrl[19]) - real'(ctrl[20])) * VREF / 8.0 * (1.0 + inject_error2);
+            raw[11:6] = 'x;
+            @(posedge phase1);
+            sample_time2[n % DEPTH]    = $realtime;
+            stage2_ctrl_log[n % DEPTH] = {ctrl_in[21], latch2};
+            if (ctrl_in[21]) begin
+                v    = (real'(latch2[8]) - real'(latch2[9])) * VREF / 8.0 * (1.0 + inject_error2);
                 bits = $random(seed);
-                code = ctrl[18:11];
+                code = latch2[7:0];
             end else begin
                 v = residue1[n % 16];
                 for (int k = 0; k < 6; k++)
@@ -177,22 +315,22 @@ module pipeline_standin (
             end
             v += 4.0 * noise_lsb * LSB * gaussian();
             residue2[n % 16] = clip(4.0 * v - VREF * dac_steps(code, 2));
-            raw[11:6] = 'x;
             raw[11:6] <= #(DECISION) bits;
             raw_log[n % DEPTH][11:6] = bits;
         end
     end
 
-    // Cells 3 and 5 latch on the rising-edge phase, cells 4 and 6 on the falling one
+    // Cells 3 and 5 and the flash sample in PH1, cells 4 and 6 in PH2
     always @(posedge clk) begin : cell3
         int n;
         logic [1:0] bits;
-        #198;
+        #(HALF_PERIOD - UNKNOWN_LEAD);
         n = edges - 2;
         if (n >= 0) begin
+            raw[13:12] = 'x;
+            @(negedge phase1);
             bits = cell_bits(residue2[n % 16], 0);
             residue_cell[0][n % 16] = cell_residue(residue2[n % 16], bits);
-            raw[13:12] = 'x;
             raw[13:12] <= #(DECISION) bits;
             raw_log[n % DEPTH][13:12] = bits;
         end
@@ -201,12 +339,13 @@ module pipeline_standin (
     always @(negedge clk) begin : cell4
         int n;
         logic [1:0] bits;
-        #198;
+        #(HALF_PERIOD - UNKNOWN_LEAD);
         n = edges - 2;
         if (n >= 0) begin
+            raw[15:14] = 'x;
+            @(posedge phase1);
             bits = cell_bits(residue_cell[0][n % 16], 1);
             residue_cell[1][n % 16] = cell_residue(residue_cell[0][n % 16], bits);
-            raw[15:14] = 'x;
             raw[15:14] <= #(DECISION) bits;
             raw_log[n % DEPTH][15:14] = bits;
         end
@@ -215,12 +354,13 @@ module pipeline_standin (
     always @(posedge clk) begin : cell5
         int n;
         logic [1:0] bits;
-        #198;
+        #(HALF_PERIOD - UNKNOWN_LEAD);
         n = edges - 3;
         if (n >= 0) begin
+            raw[17:16] = 'x;
+            @(negedge phase1);
             bits = cell_bits(residue_cell[1][n % 16], 2);
             residue_cell[2][n % 16] = cell_residue(residue_cell[1][n % 16], bits);
-            raw[17:16] = 'x;
             raw[17:16] <= #(DECISION) bits;
             raw_log[n % DEPTH][17:16] = bits;
         end
@@ -229,12 +369,13 @@ module pipeline_standin (
     always @(negedge clk) begin : cell6
         int n;
         logic [1:0] bits;
-        #198;
+        #(HALF_PERIOD - UNKNOWN_LEAD);
         n = edges - 3;
         if (n >= 0) begin
+            raw[19:18] = 'x;
+            @(posedge phase1);
             bits = cell_bits(residue_cell[2][n % 16], 3);
             residue_cell[3][n % 16] = cell_residue(residue_cell[2][n % 16], bits);
-            raw[19:18] = 'x;
             raw[19:18] <= #(DECISION) bits;
             raw_log[n % DEPTH][19:18] = bits;
         end
@@ -244,12 +385,13 @@ module pipeline_standin (
     always @(posedge clk) begin : flash
         int n;
         logic [6:0] bits;
-        #198;
+        #(HALF_PERIOD - UNKNOWN_LEAD);
         n = edges - 4;
         if (n >= 0) begin
+            raw[26:20] = 'x;
+            @(negedge phase1);
             for (int k = 0; k < 7; k++)
                 bits[k] = residue_cell[3][n % 16] > real'(2*k - 5) * VREF / 8.0 + flash_offset[k];
-            raw[26:20] = 'x;
             raw[26:20] <= #(DECISION) bits;
             raw_log[n % DEPTH][26:20] = bits;
         end

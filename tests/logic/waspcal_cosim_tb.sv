@@ -159,22 +159,74 @@ module waspcal_cosim_tb;
 
     task automatic ramp(input int points);
         for (int i = 0; i < points; i++) begin
-            @(negedge clk);
+            @(posedge clk);
+            #1;
             model.input_voltage = -0.97 * VREF + 1.94 * VREF * i / (points - 1);
         end
         repeat (8) @(negedge clk);
     endtask
 
     // -------------------------------------------------------------------------
+    // Reference value of a calibration conversion, units of 1/8 LSB
+    // -------------------------------------------------------------------------
+    function automatic int count_ones(input logic [7:0] bits);
+        int sum;
+        sum = 0;
+        for (int i = 0; i < 8; i++)
+            sum += bits[i];
+        return sum;
+    endfunction
+
+    // Forced code of measurement m (0 is B+, 1 is B-, 2 + i is M_i, 10 the guard)
+    function automatic logic [7:0] forced_code(input int m);
+        logic [7:0] code;
+        code = 8'b0000_1111;
+        if (m >= 2 && m <= 5)
+            code[m - 2] = 1'b0;
+        if (m >= 6 && m <= 9)
+            code[m - 2] = 1'b1;
+        return code;
+    endfunction
+
+    // The flash and the cells as in normal mode, the calibrated stage at its
+    // forced code, and for stage 1 the stage-2 code corrected with the
+    // stage-2 registers
+    function automatic int calibration_value(input int stage, input int m, input logic [26:0] r,
+                                             input logic [63:0] stage2_codes);
+        int         x, error;
+        logic [7:0] stage2_code;
+        x = 4096 + 4 * (count_ones({1'b0, r[26:20]}) - 3);
+        for (int k = 0; k < 4; k++)
+            x += (128 >> k) * (r[12 + 2*k] + r[13 + 2*k] - 1);
+        if (stage == 2) begin
+            x += 256 * (count_ones(forced_code(m)) - 4);
+        end else begin
+            stage2_code = {1'b0, r[11:6], 1'b1};
+            x += 1024 * (count_ones(forced_code(m)) - 4) + 256 * (count_ones(stage2_code) - 4);
+            for (int i = 0; i < 8; i++) begin
+                error = $signed(stage2_codes[63 - 8*i -: 8]);
+                if (i < 4 && !stage2_code[i])
+                    x -= error;
+                if (i >= 4 && stage2_code[i])
+                    x += error;
+            end
+        end
+        return x;
+    endfunction
+
+    // -------------------------------------------------------------------------
     // Sequence
     // -------------------------------------------------------------------------
     int           first, count, worst, value, raw_word, file, codes_read, code_lines, cal_lines;
     int           line_errors, time_errors, cal_value_errors, cal_length;
-    real          stamp;
+    int           stage, meas, conversion, calconv_lines, order_errors, raw_errors, stamp_errors;
+    int           reference_errors, code_errors, expected_stage, expected_meas, difference;
+    real          stamp, last_stamp;
     realtime      request;
     string        line, word, log_name;
     logic [127:0] registers;
     int           values [16];
+    int           measured [2][11];
 
     initial begin
         rst_n   = 1'b0;
@@ -227,12 +279,18 @@ module waspcal_cosim_tb;
         #1;
         if (!$value$plusargs("logic_log=%s", log_name))
             log_name = "logic.log";
-        file        = $fopen(log_name, "r");
-        code_lines  = 0;
-        cal_lines   = 0;
-        line_errors = 0;
-        time_errors = 0;
+        file             = $fopen(log_name, "r");
+        code_lines       = 0;
+        cal_lines        = 0;
+        calconv_lines    = 0;
+        line_errors      = 0;
+        time_errors      = 0;
         cal_value_errors = 0;
+        order_errors     = 0;
+        raw_errors       = 0;
+        stamp_errors     = 0;
+        reference_errors = 0;
+        last_stamp       = -1.0;
         check(file != 0, {"log: ", log_name, " can be opened"});
         while (file != 0 && !$feof(file)) begin
             line = "";
@@ -246,6 +304,30 @@ module waspcal_cosim_tb;
                 else if (stamp < strobe_time[code_lines] - 0.05 || stamp > strobe_time[code_lines] + 0.05)
                     time_errors++;
                 code_lines++;
+            end else if (line.substr(0, 7) == "calconv ") begin
+                count = $sscanf(line, "calconv %f %d %d %d %d", stamp, stage, meas, raw_word, value);
+                expected_stage = calconv_lines < 11 ? 2 : 1;
+                expected_meas  = calconv_lines % 11;
+                if (count != 5) begin
+                    line_errors++;
+                end else begin
+                    if (stage != expected_stage || meas != expected_meas)
+                        order_errors++;
+                    else
+                        measured[stage - 1][meas] = value;
+
+                    // Posedge P is at 200 + 400 (P - 1) ns and takes conversion P - 6
+                    conversion = int'((stamp - 200.0) / 400.0) + 1 - 6;
+                    if (stamp < 200.0 + 400.0 * (conversion + 5) - 0.05 || stamp > 200.0 + 400.0 * (conversion + 5) + 0.05
+                        || (last_stamp >= 0.0 && (stamp - last_stamp < 399.95 || stamp - last_stamp > 400.05)))
+                        stamp_errors++;
+                    else if (27'(raw_word) !== model.raw_log[conversion % 16384])
+                        raw_errors++;
+                    if (value != calibration_value(stage, meas, 27'(raw_word), registers[63:0]))
+                        reference_errors++;
+                    last_stamp = stamp;
+                end
+                calconv_lines++;
             end else if (line.substr(0, 3) == "cal ") begin
                 count = $sscanf(line, "cal %f %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d", stamp,
                                 values[0], values[1], values[2], values[3], values[4], values[5], values[6], values[7],
@@ -266,6 +348,28 @@ module waspcal_cosim_tb;
               $sformatf("log: one code line for each strobe, with its code (%0d lines, %0d strobes)", code_lines, strobes));
         check(time_errors == 0, "log: each code line carries the time of the rising edge that set dvalid");
         check(cal_lines == 1 && cal_value_errors == 0, "log: one cal line with the sixteen signed codes of the registers");
+        check(calconv_lines == 22 && order_errors == 0,
+              $sformatf("log: one calconv line for each cal conversion, stage 2 then stage 1, measurements 0 to 10 (%0d lines)",
+                        calconv_lines));
+        check(calconv_lines > 0 && stamp_errors == 0 && raw_errors == 0,
+              "log: each calconv line carries its conversion's raw word and the rising edge that takes it, a cycle apart");
+        check(calconv_lines > 0 && reference_errors == 0, "log: each calconv value is the correction of its raw word");
+
+        // At CAL_AVG = 0 each code is one difference against a baseline
+        code_errors = 0;
+        for (int s = 0; s < 2; s++)
+            for (int i = 0; i < 8; i++) begin
+                difference = i < 4 ? measured[s][2 + i] - measured[s][1] : measured[s][0] - measured[s][2 + i];
+                difference = difference > 127 ? 127 : (difference < -128 ? -128 : difference);
+                if (difference != $signed(registers[127 - 64*s - 8*i -: 8]))
+                    code_errors++;
+            end
+        check(order_errors == 0 && code_errors == 0, "log: the calconv values of the measurements give the sixteen codes");
+
+        $display("      hold: %0d and %0d control changes at stages 1 and 2, %0d and %0d within 5 ns of their latch closing",
+                 model.changes1, model.changes2, model.hold_errors1, model.hold_errors2);
+        check(model.changes1 > 0 && model.changes2 > 0 && model.hold_errors1 == 0 && model.hold_errors2 == 0,
+              "ctrl: no cal control changes within 5 ns of the closing edge of its stage's latch");
         finish();
     end
 

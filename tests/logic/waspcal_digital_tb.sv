@@ -109,20 +109,15 @@ module waspcal_digital_tb;
     // -------------------------------------------------------------------------
     logic [47:0] outputs;
     logic        after_reset;
-    int          ctrl_edge_errors;
     int          cal_starts;
     int          dvalid_in_cal;
-    realtime     last_rise, last_fall;
 
     assign outputs = {dout, dvalid, cal_busy, scan_out, scan_valid, ctrl, 12'd0};
 
     initial begin
-        after_reset         = 1'b0;
-        ctrl_edge_errors    = 0;
-        cal_starts          = 0;
-        dvalid_in_cal       = 0;
-        last_rise           = -1.0;
-        last_fall           = -1.0;
+        after_reset   = 1'b0;
+        cal_starts    = 0;
+        dvalid_in_cal = 0;
     end
 
     always @(clk) begin
@@ -130,17 +125,6 @@ module waspcal_digital_tb;
         if (after_reset && $isunknown(outputs))
             unknown_after_reset = unknown_after_reset + 1;
     end
-
-    always @(posedge clk) last_rise = $realtime;
-    always @(negedge clk) last_fall = $realtime;
-
-    always @(ctrl[10:0])
-        if (after_reset && rst_n === 1'b1 && $realtime != last_rise)
-            ctrl_edge_errors = ctrl_edge_errors + 1;
-
-    always @(ctrl[21:11])
-        if (after_reset && rst_n === 1'b1 && $realtime != last_fall)
-            ctrl_edge_errors = ctrl_edge_errors + 1;
 
     always @(negedge clk)
         if (cal_busy === 1'b1 && dvalid === 1'b1)
@@ -286,20 +270,26 @@ module waspcal_digital_tb;
         int last_code;
     } ramp_result_t;
 
+    // Each point is applied just after the rising edge that starts its
+    // conversion, well clear of the stage-1 sample at the end of PH1.
+    int convert_first;
+
     task automatic convert(input real low, input real high, input int points, output ramp_result_t result);
         int  first, n, code, previous, ideal, distance;
         real v, error, worst_error;
 
         for (int i = 0; i < points; i++) begin
-            @(negedge clk);
+            @(posedge clk);
+            #1;
+            n = model.edges - 1;
             if (i == 0)
-                first = model.edges;
-            n = model.edges;
+                first = n;
             code_seen[n % DEPTH] = -1;
             strobes[n % DEPTH]   = 0;
             model.input_voltage  = (points == 1) ? low : low + (high - low) * i / (points - 1);
         end
         repeat (8) @(negedge clk);
+        convert_first = first;
 
         result.conversions      = points;
         result.missing          = 0;
@@ -340,6 +330,29 @@ module waspcal_digital_tb;
         result.worst_error_mlsb = $rtoi(worst_error * 1000.0);
     endtask
 
+    // Input of the step into code k, from a sweep of 1/SWEEP LSB steps that
+    // avoids the flash thresholds, in LSB from -Vref + k LSB
+    localparam int SWEEP = 32;
+
+    task automatic transition(input int k, output real offset);
+        ramp_result_t sweep;
+        real low;
+        int  n, steps;
+        low = -VREF + (real'(k) - 0.5 + 0.5 / SWEEP) * LSB;
+        convert(low, low + (SWEEP - 1.0) / SWEEP * LSB, SWEEP, sweep);
+        offset = 99.0;
+        steps  = 0;
+        for (int i = 1; i < SWEEP; i++) begin
+            n = convert_first + i;
+            if (code_seen[n % DEPTH] != code_seen[(n - 1) % DEPTH])
+                steps++;
+            if (code_seen[(n - 1) % DEPTH] == k - 1 && code_seen[n % DEPTH] == k)
+                offset = ((model.sampled[(n - 1) % DEPTH] + model.sampled[n % DEPTH]) / 2.0 + VREF) / LSB - k;
+        end
+        if (steps != 1 || sweep.missing != 0)
+            offset = 99.0;
+    endtask
+
     task automatic report(input string name, input ramp_result_t r);
         $display("      %s: %0d conversions, worst %0d codes from ideal, worst error %0.2f LSB",
                  name, r.conversions, r.worst_ideal, r.worst_error_mlsb / 1000.0);
@@ -347,13 +360,18 @@ module waspcal_digital_tb;
 
     // The input swings by 0.8 Vref from one conversion to the next, so that a
     // stray stage-1 term in a calibration conversion cannot cancel.
+    int cal_first, cal_last;
+
     task automatic calibrate(input logic [3:0] average, input int limit, output int length, output int rise);
         realtime start;
         cal_avg = average;
         @(negedge clk);
-        cal   = 1'b1;
-        start = $realtime;
-        rise  = -1;
+        cal       = 1'b1;
+        start     = $realtime;
+        rise      = -1;
+        cal_first = model.edges;
+        for (int n = cal_first; n < cal_first + limit + 16; n++)
+            strobes[n % DEPTH] = 0;
         for (int i = 0; i < limit && cal_busy !== 1'b1; i++) begin
             @(negedge clk);
             model.input_voltage = (i % 2) ? 0.4 * VREF : -0.4 * VREF;
@@ -369,7 +387,43 @@ module waspcal_digital_tb;
         @(negedge clk);
         cal = 1'b0;
         model.input_voltage = 0.0;
+        repeat (8) @(negedge clk);
+        cal_last = model.edges - 1;
     endtask
+
+    function automatic bit is_guard(input logic [10:0] control);
+        return control === {3'b100, 8'b0000_1111};
+    endfunction
+
+    // A conversion whose result enters an error code or the output
+    function automatic bit is_used(input int n);
+        bit stage1_measured, stage2_measured;
+        stage1_measured = model.stage1_ctrl_log[n % DEPTH][10] === 1'b1 && !is_guard(model.stage1_ctrl_log[n % DEPTH]);
+        stage2_measured = model.stage2_ctrl_log[n % DEPTH][10] === 1'b1 && !is_guard(model.stage2_ctrl_log[n % DEPTH]);
+        return stage1_measured || stage2_measured || strobes[n % DEPTH] != 0;
+    endfunction
+
+    // Disturbed conversions between cal_first and cal_last that are used
+    function automatic int disturbed_used();
+        int count;
+        count = 0;
+        for (int n = cal_first; n <= cal_last; n++)
+            if ((model.disturbed1[n % DEPTH] === 1'b1 || model.disturbed2[n % DEPTH] === 1'b1) && is_used(n)) begin
+                $display("      conversion %0d: CAL changed as the next stage sampled (stage 1 %b, stage 2 %b)",
+                         n, model.disturbed1[n % DEPTH], model.disturbed2[n % DEPTH]);
+                count++;
+            end
+        return count;
+    endfunction
+
+    function automatic int disturbed_all();
+        int count;
+        count = 0;
+        for (int n = cal_first; n <= cal_last; n++)
+            if (model.disturbed1[n % DEPTH] === 1'b1 || model.disturbed2[n % DEPTH] === 1'b1)
+                count++;
+        return count;
+    endfunction
 
     function automatic int register_code(input int stage, input int index);
         return trim_code(dut.cal_codes, stage, index);
@@ -390,8 +444,10 @@ module waspcal_digital_tb;
     // Cases
     // -------------------------------------------------------------------------
     ramp_result_t result, untrimmed, corrected, reversed, half_reversed;
-    int           length, rise, expected, got, worst, sign_errors, control_errors, both_cal;
+    int           length, rise, expected, got, worst, sign_errors, control_errors, both_cal, cal_conversions;
     int           first_cal2, first_cal1, steps;
+    real          offset, worst_offset;
+    int           transition_codes [8] = '{1, 200, 383, 511, 512, 513, 640, 1023};
     logic [127:0] frame_codes, ideal_trim;
     logic [255:0] check_message;
     logic [7:0]   crc;
@@ -467,6 +523,23 @@ module waspcal_digital_tb;
         check(result.reference_misses == 0 && result.missing == 0,
               "ends: codes at -128 follow the stated correction across the range");
         trim = '0;
+
+        // ---------------------------------------------------------------------
+        // Code transitions
+        // ---------------------------------------------------------------------
+        // The flash steps by half an LSB with its edges a quarter LSB either
+        // side of every ideal transition, so each transition sits exactly a
+        // quarter LSB low with the truncation of value.
+        worst_offset = 0.0;
+        foreach (transition_codes[i]) begin
+            transition(transition_codes[i], offset);
+            $display("      transition %0d to %0d: %0.3f LSB from its ideal place", transition_codes[i] - 1,
+                     transition_codes[i], offset);
+            if (offset + 0.25 > worst_offset || -(offset + 0.25) > worst_offset)
+                worst_offset = offset + 0.25 > 0.0 ? offset + 0.25 : -(offset + 0.25);
+        end
+        check(worst_offset <= 1.0 / SWEEP,
+              "transition: every code transition lies 0.25 LSB below its ideal place, within 1/32 LSB");
 
         // ---------------------------------------------------------------------
         // Trim codes applied with their sign
@@ -545,9 +618,21 @@ module waspcal_digital_tb;
         check(first_cal2 >= 0 && first_cal1 > first_cal2, "cal: stage 2 is calibrated before stage 1");
         check(both_cal == 0, "cal: no conversion has both stages in cal mode");
         check(control_errors == 0, "cal: each stage receives the ten controls of the switching table in order");
-        check(model.stage2_ctrl_log[(first_cal2 + 10) % DEPTH] == {3'b000, 8'b0000_1111}
-              && model.stage1_ctrl_log[(first_cal1 + 10) % DEPTH] == {3'b000, 8'b0000_1111},
-              "cal: both stages return to normal mode after their ten conversions");
+        check(is_guard(model.stage2_ctrl_log[(first_cal2 + 10) % DEPTH])
+              && is_guard(model.stage1_ctrl_log[(first_cal1 + 10) % DEPTH]),
+              "cal: each stage's ten conversions are followed by one guard conversion (CAL, 00001111, no injection)");
+        check(model.stage2_ctrl_log[(first_cal2 + 11) % DEPTH] == {3'b000, 8'b0000_1111}
+              && model.stage1_ctrl_log[(first_cal1 + 11) % DEPTH] == {3'b000, 8'b0000_1111},
+              "cal: both stages return to normal mode after their ten conversions and the guard");
+        cal_conversions = 0;
+        for (int n = cal_first; n <= cal_last; n++)
+            if (model.stage1_ctrl_log[n % DEPTH][10] === 1'b1 || model.stage2_ctrl_log[n % DEPTH][10] === 1'b1)
+                cal_conversions++;
+        $display("      calibration: %0d conversions in cal mode, %0d with a CAL change at the next stage's sample",
+                 cal_conversions, disturbed_all());
+        check(cal_conversions == 22, $sformatf("cal: CAL_AVG = 0 takes 22 conversions in cal mode, two of them guards (%0d)", cal_conversions));
+        check(disturbed_used() == 0,
+              "cal: every CAL change at the next stage's sample falls on a guard or a discarded conversion");
 
         worst = 0;
         sign_errors = 0;
@@ -587,7 +672,6 @@ module waspcal_digital_tb;
             for (int b = 0; b < 8; b++)
                 check_message[8*c + b] = ((c + 49) >> (7 - b)) & 1;
         check(crc8(8'h00, check_message, 72) == 8'hF4, "scan: the testbench CRC gives the catalogue value F4 for 123456789 with init 0");
-        check(crc8(8'hFF, 256'd0, 128) != 8'h00, "scan: a stuck-low line fails the CRC check");
 
         // ---------------------------------------------------------------------
         // Normal mode after calibration
@@ -644,14 +728,42 @@ module waspcal_digital_tb;
         end
         check(worst <= 4 && sign_errors == 0,
               $sformatf("cal: with 0.4 LSB noise and 32 averages every code within 0.5 LSB (worst %0d/8 LSB)", worst));
+        check(disturbed_used() == 0,
+              "cal: with CAL_AVG = 5 too, every CAL change at the next stage's sample falls on a guard or a discarded conversion");
         model.noise_lsb = 0.0;
         repeat (150) @(negedge clk);
         check(scan_frames == 2, "scan: one frame for each calibration");
 
         // ---------------------------------------------------------------------
+        // Stuck-low frame from the design's scan
+        // ---------------------------------------------------------------------
+        // The code register is held at zero and one frame is loaded, which is
+        // what a line stuck low would deliver as codes. Its CRC must not be
+        // zero, so the same line stuck through the CRC field fails the check.
+        force dut.cal_codes = '0;
+        @(negedge clk);
+        force dut.scan.load = 1'b1;
+        @(negedge clk);
+        release dut.scan.load;
+        repeat (140) @(negedge clk);
+        release dut.cal_codes;
+        frame_codes = '0;
+        for (int i = 0; i < 128; i++)
+            frame_codes[127 - i] = scan_bits[i];
+        crc = 8'h00;
+        for (int i = 0; i < 8; i++)
+            crc[7 - i] = scan_bits[128 + i];
+        check(scan_frames == 3 && scan_length == 136 && frame_codes === '0
+              && crc === crc8(8'hFF, scan_bits, 128) && crc !== 8'h00,
+              $sformatf("scan: a stuck-low line fails the CRC check (the design sends %02h after 128 zero bits)", crc));
+
+        // ---------------------------------------------------------------------
         // Whole-run monitors
         // ---------------------------------------------------------------------
-        check(ctrl_edge_errors == 0, "ctrl: stage-1 controls change on rising edges only, stage-2 on falling edges only");
+        $display("      hold: %0d and %0d control changes at stages 1 and 2, %0d and %0d within 5 ns of their latch closing",
+                 model.changes1, model.changes2, model.hold_errors1, model.hold_errors2);
+        check(model.changes1 > 0 && model.changes2 > 0 && model.hold_errors1 == 0 && model.hold_errors2 == 0,
+              "ctrl: no cal control changes within 5 ns of the closing edge of its stage's latch");
         check(unknown_after_reset == 0, "reset: no X or Z on any output after reset");
         finish();
     end
