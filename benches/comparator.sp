@@ -47,14 +47,15 @@ CQB  QB    0 10f
 
 * The default reltol leaves about 1 mV of error on the 0.9 V taps and inputs
 * and put the nominal trip point 10 mV or more off, so it is tightened here.
-.options num_threads=1 reltol=1e-4
+.options klu num_threads=1 reltol=1e-4
 
 .control
 set num_threads=1
+set xtrtol=7
 save v(q) v(vdd) v(clk) v(t9) v(t7) i(vddc) i(vrp)
 
 * coarse pass, 2 mV steps from 27 to 123 mV
-tran 0.2n 20.45u 0 10n
+tran 0.2n 20.45u 0 5n
 let half  = v(vdd)[0]/2
 let tdone = 50n + 2*400n + 190n
 let ladder = -i(vrp)[0]*1e6
@@ -76,7 +77,7 @@ if found = 1
   alterparam start = $fine
   alterparam step = 0.25m
   reset
-  tran 0.2n 7.65u 0 10n
+  tran 0.2n 7.65u 0 5n
   let half  = v(vdd)[0]/2
   let tdone = 50n + 2*400n + 190n
   meas tran qlow2 find v(q) at=$&tdone
@@ -98,7 +99,7 @@ if $?trip
   alterparam start = $&low
   alterparam step = 2m
   reset
-  tran 0.2n 1.65u 0 10n
+  tran 0.2n 1.65u 0 5n
   let half  = v(vdd)[0]/2
   let edge3 = 50n + 3*400n
   let pre3  = edge3 - 10n
@@ -126,7 +127,7 @@ if $?trip
   alterparam start = $&high
   alterparam step = -2m
   reset
-  tran 0.2n 1.65u 0 10n
+  tran 0.2n 1.65u 0 5n
   let half  = v(vdd)[0]/2
   let edge3 = 50n + 3*400n
   let pre3  = edge3 - 10n

@@ -11,7 +11,7 @@ from benches import converter                                       # noqa: E402
 from waspcal import linearity, pipeline, transient, trimfile        # noqa: E402
 from waspcal.linearity import MeasurementError                      # noqa: E402
 
-FIRST = 10                     # the start-up row allows 10 cycles
+FIRST = 4                      # start-up takes two cycles with the common-mode preset
 
 # Three points in each stage-1 subrange, 25 mV or more from its thresholds,
 # and the end points 4 LSB inside full scale.
@@ -37,7 +37,7 @@ def main():
     codes = trimfile.read(trim_path) if trim_path else [0] * 16
     trim_bits = trimfile.code_bits(codes)
     points = stair()
-    cycles = FIRST + POINTS + converter.LATENCY + 2
+    cycles = FIRST + POINTS + converter.LATENCY + 1
     stop = converter.RAMP + cycles * converter.PERIOD
     text = converter.deck(env, f"waspcal ramp at {env['SIGNOFF_CORNER']}", converter.levels(replace),
                           points, None, 0, trim_bits, stop, converter.vvp(), converter.reset_probes())

@@ -56,10 +56,12 @@ XS2 o1p o1n o2p o2n t3 t5 t7 t9 t11 t13
 + ph1 ph1b ph2 ph2b ph2e ph2eb
 + vrp vrn vcm vbn vbp vcn vcp vsn vsp vbcm vdd vdd 0 stage2
 
-.options method=gear reltol=1e-4 vntol=1e-6
+.options klu method=gear reltol=1e-4 vntol=1e-6
 .control
+set num_threads=1
+set xtrtol=7
 save o1p o1n ph2
-tran 0.2n 4.05u 0 0.5n
+tran 0.2n 4.05u 0 5n
 let residue = v(o1p) - v(o1n)
 meas tran t_a when v(ph2)=0.85 rise=1 td=1.95u
 meas tran t_b when v(ph2)=0.85 rise=1 td=2.35u

@@ -11,8 +11,8 @@ from benches import converter                        # noqa: E402
 from waspcal import capcodes, logiclog, pipeline     # noqa: E402
 from waspcal.linearity import MeasurementError       # noqa: E402
 
-FIRST = 8                       # start-up cycles before CAL rises
-CAL_CYCLES = 34                 # 28 cycles at CAL_AVG = 0, and margin
+FIRST = 3                       # start-up cycles before CAL rises
+CAL_CYCLES = 31                 # 30 cycles at CAL_AVG = 0, and one of margin
 CAL_AVG = 0
 STAGE2 = converter.ROOT / "analog" / "stage2.sp"
 

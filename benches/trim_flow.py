@@ -12,9 +12,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches import converter                          # noqa: E402
-from waspcal import linearity, pipeline, trimfile      # noqa: E402
-from waspcal.linearity import MeasurementError         # noqa: E402
+from benches import converter                                      # noqa: E402
+from waspcal import correction, linearity, pipeline, trimfile      # noqa: E402
+from waspcal.linearity import MeasurementError                     # noqa: E402
 
 CONFIG = "signoff/waspcal.toml"
 # Half the 1.28 LSB jump that each skewed capacitor makes, so the skew stands
@@ -35,19 +35,28 @@ def sim(bench, corner, extra):
     return folder
 
 
-def jumps(folder, path):
+def jumps(folder, path, codes):
     """Jump at each stage-1 boundary of a ramp, in LSB, keyed by the capacitor
-    that switches there. The ramp's table is moved to path first, so a later
-    run that writes none cannot leave this one to be read again."""
+    that switches there, from the corrected values under the trim codes that
+    the run applied. The ramp's table is moved to path first, so a later run
+    that writes none cannot leave this one to be read again."""
     if not (folder / "ramp.csv").exists():
         sys.exit(f"the ramp wrote no table in {folder}")
     shutil.move(folder / "ramp.csv", path)
     with open(path) as handle:
         rows = list(csv.DictReader(handle))
-    inputs = [float(row["input_v"]) for row in rows]
-    codes = [int(row["code"]) for row in rows]
-    decisions = [pipeline.stage1_code(int(row["raw"])) for row in rows]
-    by_boundary = linearity.subrange_jumps(inputs, codes, decisions)
+    try:
+        inputs = [float(row["input_v"]) for row in rows]
+        logged = [int(row["code"]) for row in rows]
+        raws = [int(row["raw"]) for row in rows]
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasurementError(f"{path} has a row that cannot be read: {error}") from None
+
+    # The 10-bit codes alone can move a jump by 0.9 LSB, so the jumps are read
+    # from the values before truncation, each checked against its logged code.
+    values = correction.checked_values(raws, logged, codes)
+    decisions = [pipeline.stage1_code(raw) for raw in raws]
+    by_boundary = linearity.subrange_jumps(inputs, [value / 8 for value in values], decisions)
     return {f"C{k}": by_boundary[pipeline.comparator_boundary(k)]
             for k in COMPARATORS if pipeline.comparator_boundary(k) in by_boundary}
 
@@ -69,8 +78,9 @@ def main():
         sys.exit(f"{record} reads back other codes than were written")
 
     # Reconvert without and with the codes
-    before = jumps(sim("ramp", corner, {"WASPCAL_SKEW": "1"}), out / "before.csv")
-    after = jumps(sim("ramp", corner, {"WASPCAL_SKEW": "1", "WASPCAL_TRIM": str(record)}), out / "after.csv")
+    before = jumps(sim("ramp", corner, {"WASPCAL_SKEW": "1"}), out / "before.csv", [0] * trimfile.CODES)
+    after = jumps(sim("ramp", corner, {"WASPCAL_SKEW": "1", "WASPCAL_TRIM": str(record)}),
+                  out / "after.csv", codes)
 
     names = [f"C{k}" for k in COMPARATORS]
     with open(out / "jumps.csv", "w") as handle:

@@ -5,8 +5,9 @@ waspcal design failure notes
 1. Notes
 ========
 
-Each design failure met while the first cut was built is listed below with its cause and its fix.
-Figures name the run that showed them.
+Each design failure met while the converter was built is listed below with its cause and its fix.
+Figures name the run that showed them. Section 2 holds the failures found while the calibration was
+made right at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -104,3 +105,38 @@ Figures name the run that showed them.
        Vref/8 baseline read 1.5 to 3 LSB low. An earlier run, before the comparator change, had the
        stage-2 residue at the end of its range and read every stage-1 code 6 LSB low.
      - Not found yet. The row stays open.
+
+2. Calibration and back end
+===========================
+
+The notes below were met while the calibration was made right at every corner and the
+whole-converter runs were made cheaper.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block or run
+     - Cause
+     - Fix
+   * - stage15, flash3
+     - The backend bench (cell 5 driving cell 6 and the flash at fourteen known residues) read 12
+       of 14 points wrong at tt on the first cut. Cell 6 left every decision at 0, and the flash
+       read 3 trips at 11 points. The comparators latched as the driving cell's flip switch
+       opened, when its output floats and the open-loop amplifier moves it by about 25 mV within
+       1 ns. Their tails also kicked the floating input's common mode down by 190 mV within
+       0.1 ns of the latch, and a dual-pair StrongARM scales its threshold by the ratio of the two
+       pairs' overdrives, so the input looked about half as large as it was.
+     - The comparators latch on the early edge (a local inverter on PHSE, and on PH1E for the
+       flash) while the driving cell is still in its loop, use a W=1 L=0.35 input pair, and have
+       reservoir capacitors on their inputs (100 fF a side in the cell, 250 fF in the flash). Each
+       part alone left errors in the same bench at tt: the early edge 10 of 14 points, the small
+       pair 2 (flash comparators 25 mV from their thresholds), the early edge with reservoirs 2
+       (cell 6 at 25 mV). All three read 0 of 14 at tt, ss and ff.
+   * - stage2, stage15
+     - The plain VCM resets were n1/p2 (stage 2) and n0.5/p1 (cells). The vcm_gates bench put the
+       cell top plate at 18.3 ns and the stage-2 output at 14.6 ns at ss, 1.71 V and 0 C even after
+       a first resize, where a tgate passing 0.9 V has only 0.81 V of drive.
+     - Stage-2 top plates n8/p16, outputs n4/p8; cell top plates and outputs n2/p4. The bench
+       reads 11.0, 8.6, 10.6 and 8.1 ns at ss.
+
