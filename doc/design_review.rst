@@ -178,8 +178,12 @@ Each finding is listed with its failing case, its severity, the fix and its cove
    * - R19
      - value[12:3] truncation puts every transition 0.25 LSB early.
      - minor
-     - The logic removes the half raw LSB of the flash offset exactly.
-     - a code-transition case of the Icarus logic bench.
+     - No exact removal exists: with the thresholds half a step up, the flash's step edges fall
+       2 units of 1/8 LSB either side of every ideal transition, so any offset on the value only
+       picks which edge becomes the transition. The offset (every transition 0.25 LSB low) is
+       stated in README.md instead.
+     - a code-transition case of the Icarus logic bench, which sweeps eight transitions in
+       1/32 LSB steps and holds each at 0.25 LSB low.
    * - R20
      - A whole-converter run costs about 50 CPU-minutes against 12 planned.
      - major

@@ -139,4 +139,26 @@ whole-converter runs were made cheaper.
        a first resize, where a tgate passing 0.9 V has only 0.81 V of drive.
      - Stage-2 top plates n8/p16, outputs n4/p8; cell top plates and outputs n2/p4. The bench
        reads 11.0, 8.6, 10.6 and 8.1 ns at ss.
+   * - stage1, stage2, waspcal_digital
+     - The trim bench read 6.0, 17.3 and 3.0 LSB at tt, ss and ff in the first cut's CI run. The
+       logic loaded each stage's forced code and injection on a clock edge, and dacsel passed them
+       to the switches while the stage still amplified and the next stage still sampled, about
+       3.3 ns after the edge. The flash, which did not convert (see above), hid the 1% skew.
+     - Each stage's forced code and injection selects pass a latch (inlatch) transparent only in
+       its sampling phase, and the sequencer ends each stage's sequence with a discarded guard
+       conversion, since CAL itself is not latched. With the back-end fix, the trim bench read
+       0.22, 0.25 and 0.19 LSB at tt, ss and ff, with stage-1 codes of +1.5 and -1.5 LSB for C2
+       and C5 (expected +1.28 and -1.28 at tt) and every stage-2 code at its netlist value.
+   * - ramp at tt and ss
+     - The first cut's CI run read 1.13 LSB at tt and 31.8 LSB at ss. At tt the flash did not
+       convert, so the converter resolved 2 LSB. At ss the stage-2 and cell VCM gates could not
+       reset their plates within a phase.
+     - After the back-end and VCM-gate fixes the ramp read 0.50, 0.54 and 0.50 LSB at tt, ss and
+       ff, with every point within quantization.
+   * - settle1 at ss and 0 C
+     - The first cut's CI run read 0.1115% against the 0.1% row.
+     - After the stage-2 VCM gates were resized (stage 2 is settle1's load) and the deck moved to
+       KLU and a 5 ns largest step, settle1 read 0.0036% at ss and 0 C and 0.0057% at worst over
+       every corner and temperature. No separate run split the two changes, so the share of each
+       is not known.
 
