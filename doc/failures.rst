@@ -162,3 +162,42 @@ whole-converter runs were made cheaper.
        every corner and temperature. No separate run split the two changes, so the share of each
        is not known.
 
+3. Run cost
+===========
+
+A whole-converter run is held to 12 CPU-minutes by the plan. The attempts below were made in turn,
+each on a typical ramp or trim run, and the run cost stays above it (signoff/pending, run-cost).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Attempt
+     - What was run
+     - Result
+   * - 1. Solver settings
+     - The first cut's typical ramp (38 cycles) with KLU, xtrtol 7 and a 5 ns largest step,
+       against the same deck with SPARSE, trtol 1 and a 2 ns step. Both code lists are in
+       section 4.
+     - 24.6 CPU-minutes against about 50, and the same 1.1285 LSB. Adopted in every transient
+       deck.
+   * - 2. Shorter lead-in
+     - The common-mode preset brings start-up to 2 cycles at tt and ff and 4 at ss, so the ramp
+       samples from cycle 4 (31 cycles in all, was 38) and the trim bench raises CAL in cycle 3
+       (34 cycles, was 42).
+     - The typical ramp read the same 21 codes as with a 10-cycle lead-in (0.5017 LSB) and cost
+       26.7 CPU-minutes with eight runs sharing the machine. Adopted.
+   * - 3. reltol 3e-3
+     - The typical ramp and trim decks of attempt 2 with reltol 3e-3.
+     - 13.1 and 14.5 CPU-minutes, but the ramp read 55.5 LSB (-0.2 V gave code 400 against 341,
+       +0.35 V 800 against 811) and the trim bench 2.28 LSB (every stage-1 code 1 to 2 LSB low,
+       the skew of C2 and C5 lost). Refused by the code-for-code check.
+   * - 4. reltol 2e-3
+     - The same two decks with reltol 2e-3.
+     - 20.4 and 22.3 CPU-minutes. 8 of 21 ramp codes moved by one LSB (0.8188 LSB against
+       0.5017), and the trim bench read 1.0 LSB (C0 and C1 -1 LSB, C5 -2 LSB). Refused.
+
+reltol 1e-3 leaves a tolerance near 0.9 mV on nodes at 0.9 V, close to one LSB, and the
+comparator decisions and the stage-1 residue need all of it. The cost left is in the 20 ns after
+each clock edge, where 31 comparators regenerate and every switch moves.
+
