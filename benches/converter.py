@@ -197,10 +197,10 @@ def reset_probes():
     return [f"xdut.{node}" for pair in TOP_PLATES for node in pair] + [f"xdut.{name}" for name in PHASES]
 
 
-def reset_differences(waves, vdd, cycles):
+def reset_differences(waves, vdd, cycles, first=0):
     """Each stage's largest top-plate difference as its top plates open (its
     early phase falls) and largest output difference as its output reset ends
-    (its sampling phase falls), over the cycles from the clock's start, in V."""
+    (its sampling phase falls), over cycles first to cycles - 1, in V."""
     needed = ["time"] + reset_probes() + [f"xdut.{node}" for p, n, _ in OTA_OUTPUTS for node in (p, n)]
     missing = [name for name in needed if name not in waves]
     if missing:
@@ -209,10 +209,11 @@ def reset_differences(waves, vdd, cycles):
     top, out = [], []
     for (topp, topn), (outp, outn, kind) in zip(TOP_PLATES, OTA_OUTPUTS):
         sampling = "xdut.ph1" if kind == "odd" else "xdut.ph2"
+        start = RAMP + first * PERIOD
         top.append(transient.edge_difference(time, waves[sampling + "e"], waves[f"xdut.{topp}"],
-                                             waves[f"xdut.{topn}"], vdd / 2, RAMP, PERIOD, cycles))
+                                             waves[f"xdut.{topn}"], vdd / 2, start, PERIOD, cycles - first))
         out.append(transient.edge_difference(time, waves[sampling], waves[f"xdut.{outp}"],
-                                             waves[f"xdut.{outn}"], vdd / 2, RAMP, PERIOD, cycles))
+                                             waves[f"xdut.{outn}"], vdd / 2, start, PERIOD, cycles - first))
     return top, out
 
 

@@ -55,7 +55,9 @@ def main():
     startup = converter.startup(waves, vdd)
     start = converter.RAMP + FIRST * converter.PERIOD
     power = converter.power(waves, vdd, start, start + POINTS * converter.PERIOD)
-    top, out = converter.reset_differences(waves, vdd, cycles)
+    # over the conversions only, since the first cycle after the supply ramp
+    # still carries its start-up transient
+    top, out = converter.reset_differences(waves, vdd, cycles, FIRST)
 
     converter.write_table(folder / "ramp.csv", inputs, codes, raws)
     print(f"max_error_lsb = {linearity.best_fit_error(inputs, codes):.4f}")
