@@ -44,11 +44,13 @@ XC16 TP OUT sky130_fd_pr__cap_mim_m3_1 W=4.32 L=4.32
 * estimated bottom-plate and wiring parasitics
 CPAR OUT   0 60f
 
-.options num_threads=1 reltol=1e-4
+.options klu num_threads=1 reltol=1e-4
+* 1 ns largest step: the tracking error is read on a sub-ns gate edge
 .tran 0.01n 5.25u 0 1n
 
 .control
 set num_threads=1
+set xtrtol=7
 run
 let half = v(vdd)[0]/2
 let edge = 0.95*v(vdd)[0]

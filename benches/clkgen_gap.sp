@@ -24,11 +24,13 @@ CL8  PH2EB 0 1.5p
 RD   CLKD  BR 1k
 CD   BR    0 10f
 
-.options num_threads=1
+.options klu num_threads=1
+* 0.1 ns largest step: the non-overlap gaps are read to a few ps
 .tran 0.01n 0.9u 0 0.1n
 
 .control
 set num_threads=1
+set xtrtol=7
 run
 let hi   = v(vdd)[0]
 let half = hi/2

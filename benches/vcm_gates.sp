@@ -30,6 +30,7 @@ XG4 n4 vcm en enb vdd 0 tgate wn=2 wp=4
 .options klu method=gear reltol=1e-4
 .control
 set num_threads=1
+set xtrtol=7
 tran 0.05n 200n 0 0.5n uic
 let level = 0.9 + 0.05*exp(-1)
 meas tran t1 when v(n1)=$&level fall=1 from=10n

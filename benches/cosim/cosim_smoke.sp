@@ -2,7 +2,7 @@ waspcal logic co-simulation smoke test
 *------------------------------------------------------------------------------
 * cosim_smoke.sp  d_cosim wrapper check on fixed vectors
 *------------------------------------------------------------------------------
-.options num_threads=1
+.options klu num_threads=1
 
 *------------------------------------------------------------------------------
 * Supply and levels
@@ -141,7 +141,8 @@ XB0  c0  n0  vpwr 0 ctrl_buffer
 .control
 save clk dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid busy scan scanv
 + c21 c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 vpwr
-tran 1n 72u 0 2n
+set xtrtol=7
+tran 1n 72u 0 5n
 
 * Words from the bridged outputs
 let half = 0.5 * v(vpwr)
