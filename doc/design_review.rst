@@ -8,8 +8,10 @@ waspcal design review findings
 The plan was reviewed against the specification before design work, by reading and by short
 behavioural calculations of the stage equations. A second reading of the plan added five cases
 (C1 to C5), each of which was worked through the design as built. The table below holds every
-finding that stood, with the change it caused and the test or run that covers it. A part that is
-not built yet is named as such, and its row stays on the pending list (signoff/pending).
+finding that stood, with the change it caused and the test or run that covers it. The first cut
+on transistors was then reviewed (R9 to R23, from its netlists, its logic and the cost of its
+runs), and the plan as changed by those findings once more (P1 to P5). A part that is not built
+yet is named as such, and its row stays on the pending list (signoff/pending).
 
 2. Findings
 ===========
@@ -116,7 +118,8 @@ Each finding is listed with its failing case, its severity, the fix and its cove
        buffers (gates.sp, inlatch), transparent only in the stage's sampling phase, and the
        sequencer ends each stage's sequence with one discarded guard conversion.
      - error_codes row (trim bench) at every corner; the phase-aware stand-in of tests/logic and
-       the planted logic fault (logic_racing_controls).
+       the planted logic fault (logic_racing_controls). The race itself was confirmed on the first
+       cut from the waves of a trim run at tt (doc/failures.rst).
    * - R10
      - The stage-2 VCM gates (n1/p2) measure 91 kohm at ss, 1.71 V and 0 C, so the top plates
        are still 28.7 mV apart when PH2E opens and the ramp misses by 31.8 LSB at ss.
@@ -131,13 +134,15 @@ Each finding is listed with its failing case, its severity, the fix and its cove
      - major
      - Still to come with the block limits: the step after the common mode has settled, with
        both values read in one long PH2.
-     - settling row (pending at ss and 0 C).
+     - settling row, met at every corner and temperature in the CI run (0.0057% at worst) with
+       the bench as it stands; the bench's rework is listed in signoff/pending (review-R11).
    * - R12
      - ota2_loop and ota3_loop omit the flip and short switches that sit in their loops.
      - major
      - Still to come with the block limits (loop benches built from the stages' own switches,
        loop gates sized for 0.64 ns).
-     - ota2_phase_margin and ota3_phase_margin rows (listed as still to come).
+     - ota2_phase_margin and ota3_phase_margin rows; the loop benches' rework is listed in
+       signoff/pending (review-R12).
    * - R13
      - Nothing presets CMC, so the output common mode starts 612 mV high and halves each cycle.
      - minor
@@ -148,13 +153,13 @@ Each finding is listed with its failing case, its severity, the fix and its cove
      - Aperture skew and comparator kickback take 28 and 32 mV of the 75 mV stage-1 redundancy.
      - major
      - Still to come with the block limits (skew and kickback measured at ss and budgeted).
-     - listed as still to come.
+     - listed in signoff/pending.
    * - R15
      - The bootstrap discharge cascode sees up to VIN + VDD, and the switch briefly ties IN to
        VSS at turn-off.
      - major
      - Still to come with the block limits.
-     - listed as still to come.
+     - listed in signoff/pending.
    * - R16
      - The logic bench reads every control at one instant and requires the racing edges, and its
        stuck-low CRC case checks the bench's own CRC function.
@@ -222,13 +227,13 @@ Each finding is listed with its failing case, its severity, the fix and its cove
        32 mV measured.
      - major
      - Still to come with the block limits.
-     - listed as still to come.
+     - listed in signoff/pending.
    * - P3
      - One RC rule for every VCM gate admits loop switches that fail the margins.
      - major
      - Plain resets are sized to 15 ns (vcm_gates). The loop switches (0.64 ns) and the stage-1
        top plate within the skew budget are still to come with the block limits.
-     - vcm_gates bench; loop rows listed as still to come.
+     - vcm_gates bench; the loop switches are listed in signoff/pending (review-R12).
    * - P4
      - The three solver settings alone give 3.7 times at best, short of 12 CPU-minutes a run.
      - major
@@ -240,4 +245,4 @@ Each finding is listed with its failing case, its severity, the fix and its cove
      - major
      - The 1.98 V limit holds gate to source, gate to drain and drain to source. The bootstrap
        bench's stress figure is still to come with the block limits.
-     - listed as still to come.
+     - listed in signoff/pending.

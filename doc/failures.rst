@@ -88,23 +88,23 @@ made right at every corner.
        the open-loop OTA pushed its outputs against the output gate during PH1, which CF coupled onto
        the top plates. The top plates differed by 20 mV when PH1E opened.
      - The four reset gates widened to n16/p32. The CI run then read 0.1115% at ss and 0 C, still
-       above the 0.1% row, with the residue value right. The row stays open.
+       above the 0.1% row, with the residue value right. Met later (section 2).
    * - ramp at tt
      - The CI run read 1.13 LSB against the 1 LSB row. The inputs 25 mV inside the plus and minus
        5Vref/8 thresholds read one LSB beyond their quantization error, with odd symmetry. A
        stage-1 and stage-2 transient at tt (reltol 1e-4) put the stage-1 residue at -0.20149 V for
        -0.35 V in and at 0.58213 V for full scale, which fits a sub-DAC step 0.17% small.
-     - Not found yet. The row stays open.
+     - Not found in the first cut. Found and fixed later (section 2).
    * - ramp at ss
      - The CI run read 31.8 LSB, with errors of about 25 LSB that repeat in each subrange. The
        stage-2 and 1.5-bit cell VCM reset gates (n1/p2 and n0.5/p1) have the same weakness at 1.71 V
        and 0 C that was found in stage 1.
-     - Not applied yet. The row stays open.
+     - Not applied in the first cut. Applied later (section 2).
    * - trim at every corner
      - The CI run read 6.0, 17.3 and 3.0 LSB at tt, ss and ff. Codes measured against the minus
        Vref/8 baseline read 1.5 to 3 LSB low. An earlier run, before the comparator change, had the
        stage-2 residue at the end of its range and read every stage-1 code 6 LSB low.
-     - Not found yet. The row stays open.
+     - Not found in the first cut. Found and fixed later (section 2).
 
 2. Calibration and back end
 ===========================
@@ -142,8 +142,14 @@ whole-converter runs were made cheaper.
    * - stage1, stage2, waspcal_digital
      - The trim bench read 6.0, 17.3 and 3.0 LSB at tt, ss and ff in the first cut's CI run. The
        logic loaded each stage's forced code and injection on a clock edge, and dacsel passed them
-       to the switches while the stage still amplified and the next stage still sampled, about
-       3.3 ns after the edge. The flash, which did not convert (see above), hid the 1% skew.
+       to the switches while the stage still amplified and the next stage still sampled. A trim
+       run of the first cut at tt with KLU, xtrtol 7 and a 5 ns step, saving the control nodes,
+       read 6 LSB again and confirmed the race: in each of the eleven stage-1 cal conversions one
+       to four stage-1 control bits moved between the clock edge and the fall of PH2E (3.8 to
+       3.95 ns after it), and the stage-1 output that stage 2 sampled differed from its settled
+       value by more than 1 mV in eight of them, and by up to 23.1 mV. In the normal cycles before and
+       after, no control moved and the two values agreed within 0.01 mV. The flash, which did
+       not convert (see above), also hid the 1% skew.
      - Each stage's forced code and injection selects pass a latch (inlatch) transparent only in
        its sampling phase, and the sequencer ends each stage's sequence with a discarded guard
        conversion, since CAL itself is not latched. With the back-end fix, the trim bench read
@@ -151,10 +157,13 @@ whole-converter runs were made cheaper.
        and C5 (expected +1.28 and -1.28 at tt) and every stage-2 code at its netlist value.
    * - ramp at tt and ss
      - The first cut's CI run read 1.13 LSB at tt and 31.8 LSB at ss. At tt the flash did not
-       convert, so the converter resolved 2 LSB. At ss the stage-2 and cell VCM gates could not
-       reset their plates within a phase.
-     - After the back-end and VCM-gate fixes the ramp read 0.50, 0.54 and 0.50 LSB at tt, ss and
-       ff, with every point within quantization.
+       convert: in the first cut's typical ramp with the new solver settings, the flash field of
+       the raw word read 0000111 at all 21 points and every code was even, so the converter
+       resolved 2 LSB. At ss the stage-2 and cell VCM gates could not reset their plates within a
+       phase.
+     - After the back-end and VCM-gate fixes the CI run's ramp read 0.50, 0.53 and 0.50 LSB at
+       tt, ss and ff, with every point within quantization, and its flash field took five values
+       (one to five comparators tripped) over the typical ramp.
    * - settle1 at ss and 0 C
      - The first cut's CI run read 0.1115% against the 0.1% row.
      - After the stage-2 VCM gates were resized (stage 2 is settle1's load) and the deck moved to
@@ -198,6 +207,10 @@ each on a typical ramp or trim run, and the run cost stays above it (signoff/pen
        0.5017), and the trim bench read 1.0 LSB (C0 and C1 -1 LSB, C5 -2 LSB). Refused.
 
 reltol 1e-3 leaves a tolerance near 0.9 mV on nodes at 0.9 V, close to one LSB, and the
-comparator decisions and the stage-1 residue need all of it. The cost left is in the 20 ns after
-each clock edge, where 31 comparators regenerate and every switch moves.
+comparator decisions and the stage-1 residue need all of it. A profile of the typical ramp deck cut
+to its first seven cycles (ngspice rusage, nine runs sharing the machine) shows where the rest goes:
+196 s to expand and parse the kit's binned device subcircuits into 458,000 lines, then 3,469 time
+points of which 866 were rejected, 5.4 Newton iterations a point, and 79% of the transient time in
+loading the device equations. The rejected points and the iterations cluster after the clock edges,
+where 31 comparators regenerate and every switch moves, and are the next place to look.
 
