@@ -188,8 +188,9 @@ each on a typical ramp or trim run, and the run cost stays above it (signoff/pen
      - The first cut's typical ramp (38 cycles) with KLU, xtrtol 7 and a 5 ns largest step,
        against the same deck with SPARSE, trtol 1 and a 2 ns step. Both code lists are in
        section 4.
-     - 24.6 CPU-minutes against about 50, and the same 1.1285 LSB. Adopted in every transient
-       deck.
+     - 24.6 CPU-minutes against 102.9 for the old settings on a busier machine (about 50 in the
+       first cut's record), the same 1.1285 LSB, and the same 21 codes and raw words. Adopted in
+       every transient deck.
    * - 2. Shorter lead-in
      - The common-mode preset brings start-up to 2 cycles at tt and ff and 4 at ss, so the ramp
        samples from cycle 4 (31 cycles in all, was 38) and the trim bench raises CAL in cycle 3
@@ -214,3 +215,105 @@ points of which 866 were rejected, 5.4 Newton iterations a point, and 79% of the
 loading the device equations. The rejected points and the iterations cluster after the clock edges,
 where 31 comparators regenerate and every switch moves, and are the next place to look.
 
+4. Solver settings, code for code
+=================================
+
+The first cut's typical ramp was run twice on the same deck: once with the old settings (SPARSE,
+trtol 1 as any XSPICE device leaves it, a 2 ns largest step) and once with KLU, xtrtol 7 and a
+5 ns largest step, both at reltol 1e-3 with gear integration. The old run took 102.9 CPU-minutes
+and the new one 24.6, both with other simulations sharing the machine (up to eleven during the old
+run, which ran longer). The 21 codes below are the same, and so is every raw word behind them, so
+the new settings were adopted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Input (V)
+     - Code, old settings
+     - Code, new settings
+     - Raw words equal
+   * - -0.595
+     - 4
+     - 4
+     - yes
+   * - -0.525
+     - 64
+     - 64
+     - yes
+   * - -0.450
+     - 128
+     - 128
+     - yes
+   * - -0.350
+     - 212
+     - 212
+     - yes
+   * - -0.300
+     - 256
+     - 256
+     - yes
+   * - -0.250
+     - 298
+     - 298
+     - yes
+   * - -0.200
+     - 342
+     - 342
+     - yes
+   * - -0.150
+     - 384
+     - 384
+     - yes
+   * - -0.100
+     - 426
+     - 426
+     - yes
+   * - -0.050
+     - 470
+     - 470
+     - yes
+   * - +0.000
+     - 512
+     - 512
+     - yes
+   * - +0.050
+     - 554
+     - 554
+     - yes
+   * - +0.100
+     - 598
+     - 598
+     - yes
+   * - +0.150
+     - 640
+     - 640
+     - yes
+   * - +0.200
+     - 682
+     - 682
+     - yes
+   * - +0.250
+     - 726
+     - 726
+     - yes
+   * - +0.300
+     - 768
+     - 768
+     - yes
+   * - +0.350
+     - 812
+     - 812
+     - yes
+   * - +0.450
+     - 896
+     - 896
+     - yes
+   * - +0.525
+     - 960
+     - 960
+     - yes
+   * - +0.595
+     - 1020
+     - 1020
+     - yes
