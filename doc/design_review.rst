@@ -83,8 +83,9 @@ Each finding is listed with its failing case, its severity, the fix and its cove
        of the codes, yet doubles the capacitor errors once the codes are applied.
      - major
      - Comparator k drives Ck in stage1 and stage2, in the order the logic assumes (raw bit k-1).
-       A trim run that applies the measured codes and checks the jumps is still to come.
-     - pending: the trim run with applied codes (signoff/pending).
+       make trim applies the measured codes and checks every boundary's jump.
+     - make trim at ss, run once: it failed its own check at C1 and C2 (README.md, section 3),
+       and stays open in signoff/pending (trim-applied-codes).
    * - C2
      - A scan line stuck low gives 136 zero bits, whose CRC with a zero start is 0, so an untrimmed
        part would be accepted.
@@ -173,7 +174,8 @@ Each finding is listed with its failing case, its severity, the fix and its cove
      - major
      - make trim fails unless the jumps at C2 and C5 exceed the limit before trim and every
        boundary's jump is within it after.
-     - make trim, with its printed jumps in README.md.
+     - make trim, with its printed jumps in README.md; its one run at ss failed the after-trim
+       check at C1 and C2 (trim-applied-codes in signoff/pending).
    * - R18
      - A stage-2 fault reads as a uniform stage-1 error.
      - minor

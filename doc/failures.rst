@@ -170,6 +170,15 @@ whole-converter runs were made cheaper.
        KLU and a 5 ns largest step, settle1 read 0.0036% at ss and 0 C and 0.0057% at worst over
        every corner and temperature. No separate run split the two changes, so the share of each
        is not known.
+   * - make trim at ss
+     - Its one run (README.md, section 3) trimmed C5 from 1.52 to 0.02 LSB but left C2 at +0.68
+       and the untrimmed C1 boundary at 0.69 LSB, past its 0.64 LSB limit. The boundaries
+       without skew read 0.18 to 0.69 LSB with codes of 0. Three ramp points a subrange at
+       half-LSB resolution let an ideal converter read up to 0.49 LSB at C1 and C6, and a
+       calibration with CAL_AVG = 0 gives codes in half-LSB steps (+1.5 against +1.25 LSB).
+     - Not fixed yet. The check needs more ramp points a subrange around each boundary for make
+       trim alone, and finer codes, before its limit can be judged. The item stays open
+       (trim-applied-codes).
 
 3. Run cost
 ===========

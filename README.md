@@ -20,58 +20,132 @@ flash whose thresholds sit half a step up (11 raw bits).
                                | 6 cmp      | 6 cmp   |2      |2      |2      |2     |7
     CLK -> [clkgen] PH1 PH1E PH2 PH2E, CLKD ---------------------------------------------+
     IBIAS -> [bias] -> OTA biases       VRP VRN -> [ladder] -> comparator taps           |
-                    raw bits (27) v   ^ cal controls (22)                                  |
+    RST_N -> common-mode preset         raw bits (27) v   ^ cal controls (22)              |
             waspcal_digital: alignment, correction, cal sequencer, scan  <----------------+
                     v DOUT[9:0] DVALID  SCAN_OUT SCAN_VALID  CAL_BUSY
 
+Each stage latches its forced code and injection selects while it samples and holds them while it
+amplifies, so a control from the logic never reaches the switches while the next stage samples.
+The comparators of the 1.5-bit cells and the flash latch on the early edge of their sampling
+phase, while the flip-around cell that drives them is still in its loop. While RST_N is low, every
+stage ties its CMFB control to its bias level in the output-reset phase, so the output common mode
+starts at VCM.
+
 ## 2. Results
 
-Every figure below comes from the schematic (transistor-level SPICE subcircuits with estimated
-wire and bottom-plate loads). Nothing is drawn or extracted yet, and the real-number model is not
-built yet. The run named is `signoff run signoff/waspcal.toml` on a fresh clone, the last one made
-before this page was written ("CI run"), at the corners tt (1.80 V, 27 C), ss (1.71 V, 0 C, high res
-and cap) and ff (1.89 V, 85 C, low res and cap), with the loop and settling rows also at 0 and 85 C.
+Every figure below comes from the schematic (transistor-level SPICE subcircuits with estimated wire
+and bottom-plate loads). Nothing is drawn or extracted yet, and the real-number model is not built
+yet. The run named is `signoff run signoff/waspcal.toml` in `make test` on a fresh clone with an
+empty HOME ("CI run"), the last one made before this page was written, at the corners tt (1.80 V,
+27 C), ss (1.71 V, 0 C, high res and cap) and ff (1.89 V, 85 C, low res and cap), with the loop and
+settling rows also at 0 and 85 C. The table gives each row's worst figure at each corner.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | ota1_gain, stage-1 OTA DC gain in its loop (dB) | 66 min | 91.7 (85 C) | 87.2 (85 C) | 93.9 (85 C) | met |
-| ota1_phase_margin (deg, lowest of main and booster loops) | 60 min | 79.6 | 80.8 | 77.2 (0 C) | met |
-| ota1_cm_phase_margin (deg) | 45 min | 77.5 (0 C) | 75.9 (85 C) | 82.9 | met |
+| ota1_phase_margin (deg, lowest of main and booster loops) | 60 min | 79.6 (0 C) | 80.8 (0 C) | 77.2 (0 C) | met |
+| ota1_cm_phase_margin (deg) | 45 min | 79.3 | 76.5 | 83.6 | met |
 | ota2_phase_margin, ota2_cm_phase_margin (deg) | 60, 45 min | 80.2, 77.3 | 81.3, 76.9 | 78.7, 81.5 | met |
 | ota3_phase_margin, ota3_cm_phase_margin (deg) | 60, 45 min | 80.3, 79.6 | 81.5, 80.2 | 78.8, 82.2 | met |
-| settling, stage-1 residue 180 ns after a full-scale step (% of FS) | 0.1 max | 0.0055 (85 C) | 0.1115 (0 C) | 0.0051 (85 C) | unmet at ss and 0 C, pending |
-| comparator_offset, sigma of 30 samples (mV) | 12 max | 8.0 | | | met |
-| function_typical, ramp error from the best-fit line (LSB) | 1 max | 1.13 | | | unmet, pending |
-| function (LSB) | 1.5 max | 1.13 | 31.8 | 1.15 | unmet at ss, pending |
+| settling, stage-1 residue 180 ns after a full-scale step (% of FS) | 0.1 max | 0.0056 (85 C) | 0.0057 (85 C) | 0.0051 (85 C) | met |
+| comparator_offset, sigma of 30 samples (mV) | 12 max | 8.59 | | | met |
+| error_codes, stage-1 codes against the netlist's capacitors (LSB) | 1 max | 0.22 | 0.25 | 0.19 | met |
+| function_typical, ramp error from the best-fit line (LSB) | 1 max | 0.50 | | | met |
+| function (LSB) | 1.5 max | 0.50 | 0.53 | 0.50 | met |
 | subranges visited by the ramp | 7 min | 7 | 7 | 7 | met |
-| startup (cycles) | 10 max | 6 | 6 | 6 | met |
+| startup (cycles) | 10 max | 2 | 4 | 2 | met |
 | power at 1.8 V and 27 C (mW) | 4.5 max | 1.02 | | | met |
-| error_codes, stage-1 codes against the netlist's capacitors (LSB) | 1 max | 6.0 | 17.3 | 3.0 | unmet, pending |
 | model_agreement, inl_after_trim, sndr, sfdr | | | | | model not built |
 | logic_bench, logic_reset, flow rows | | | | | not built as signoff benches |
 
-Outside signoff, `bash tests/logic/run.sh` passes 50 of 50 checks of the logic (including the reset
-test with no unknown output), and pytest passes 54 of 54 tests of waspcal/.
+Outside signoff, `bash tests/logic/run.sh` passes 60 of 60 checks of the logic in the CI run (the
+reset test with no unknown output, the phase-aware control timing and the guard conversions
+included), and pytest passes 283 of 283 tests of waspcal/ and the benches. Both planted faults (the
+stage-1 OTA cascode slip and the racing stage-2 controls) were caught.
 
-The run times were recorded as follows. The first typical ramp (35 conversions, reltol 1e-4, 0.5 ns
-largest step) ran at about 200 s of CPU per simulated microsecond and was stopped, because it would
-have taken about an hour. The first complete typical ramp, with three conversions a subrange, reltol
-1e-3 and a 2 ns largest step, took 46.6 minutes of CPU while two other simulations ran. In the CI run,
-eight simulations ran at once on 8 cores, and each took the wall time below.
+The benches also print figures that no locked row judges, listed below from the same CI run.
 
-| bench | run | wall time |
-|---|---|---|
-| ramp | tt, ss, ff | 47, 60 and 40 min |
-| trim | tt, ss, ff | 47, 65 and 44 min |
-| settle1 | each corner and temperature | 7 to 8 min |
-| ota1_loop, ota2_loop, ota3_loop | each | 8 to 10 s |
-| comparator | each of 30 samples | 2 to 4 s |
-| whole CI (.ci/run) | | about 68 min (the spec check alone 4033 s) |
+| figure | bench | tt | ss | ff |
+|---|---|---|---|---|
+| stage-1 codes of C2 and C5, measured (LSB) | trim | +1.5, -1.5 | +1.5, -1.5 | +1.5, -1.5 |
+| the same, from the netlist's capacitors (LSB) | trim | +1.28, -1.28 | +1.25, -1.25 | +1.31, -1.31 |
+| stage2_max_error_lsb, stage-2 codes against their netlist values | trim | 0 | 0 | 0 |
+| largest top-plate difference as the plates open, stages 1 to 6 (mV) | ramp | 1.30 | 0.94 | 0.76 |
+| largest output difference as the output reset ends, stages 1 to 6 (mV) | ramp | 2.37 | 4.10 | 0.90 |
 
-A whole-converter run costs about 50 minutes of CPU, so CI needs six or more cores to stay within two
-hours.
+The two reset figures were computed from the CI run's saved waves with the bench's present
+definition, which takes them over the conversions only (the CI run itself printed them over the
+first cycle after the supply ramp too, up to 39.7 mV at ss). Every stage-1 code comes in steps of
+half an LSB, because CAL_AVG = 0 averages nothing and the back end resolves half an LSB.
 
-## 3. Running it
+Two block benches print figures that no locked row names, so `signoff run` does not run them. They
+were run with `signoff sim` at every corner on commit e89c94a, the design of the CI run: backend
+(cell 5 driving cell 6 and the flash at fourteen known residues) read 0 wrong points at tt, ss and ff
+in 8.2 CPU-minutes for the three, and vcm_gates put every plain VCM reset at 11.0 ns or less at ss,
+1.71 V and 0 C (1.3 ns or less at tt).
+
+The corrected code's transitions sit exactly 0.25 LSB below their ideal places. With the flash
+thresholds half a step up, the flash's step edges fall a quarter LSB either side of every ideal
+transition, so no offset on the value can move one onto its place (the Icarus logic bench holds
+each of eight transitions there).
+
+## 3. Calibration and trim
+
+`make trim CORNER=ss` calibrates the trim bench's core (C2 of stage 1 1% large and C5 1% small, all
+four units on both sides), writes the sixteen codes to a trim file with its CRC, reads it back, and
+converts the ramp on the same core without and with the codes on TRIM. It fails unless the jumps
+at C2 and C5 exceed 0.64 LSB before trim and every boundary's jump is within it after. The jumps
+are read from the corrected values at the raw resolution of half an LSB. Its one run printed the
+jumps below.
+
+| comparator | capacitor | jump before trim (LSB) | jump after trim (LSB) |
+|---|---|---|---|
+| 1 | C1 | +0.69 | +0.69 |
+| 2 | C2 (+1%) | -0.82 | +0.68 |
+| 3 | C3 | +0.18 | +0.18 |
+| 4 | C4 | +0.35 | +0.35 |
+| 5 | C5 (-1%) | +1.52 | +0.02 |
+| 6 | C6 | +0.36 | +0.36 |
+
+That run (`make trim CORNER=ss` at commit 52d4adc, the design of the CI run, 78.8 CPU-minutes for
+its three whole-converter runs) wrote the codes +1.5 LSB for C2 and -1.5 LSB for C5 and 0 for every
+other capacitor, read the record back through its CRC, and failed its own check. The skew of C5 was
+trimmed from 1.52 to 0.02 LSB, but C2 went from -0.82 to +0.68 LSB and the untrimmed C1 boundary
+read 0.69 LSB, both past the 0.64 LSB limit. The four boundaries without skew read 0.18 to 0.69 LSB
+although their codes are 0. With three ramp points a subrange and half-LSB raw resolution an ideal
+converter already reads up to 0.49 LSB at C1 and C6 (tests/test_trim_jumps.py), and a calibration
+with CAL_AVG = 0 gives codes in half-LSB steps (+1.5 against +1.25 LSB here), so the check cannot
+yet tell a 0.64 LSB jump from its own error. The item stays open in signoff/pending
+(trim-applied-codes).
+
+## 4. Run cost
+
+Every transient deck runs with `.options klu`, `set xtrtol=7` and a 5 ns largest step, and the
+whole-converter decks with reltol 1e-3. The table below is a benchmark record of the CI run (eight
+runs at once on 8 cores, so each figure includes the cost of a shared machine), not a timed test.
+
+| bench | runs | sum of the runs' times in the CI run | separately timed run (CPU) |
+|---|---|---|---|
+| ramp | tt, ss, ff | 99.4 min (33.1 a run) | 26.7 min at tt, eight runs sharing the machine |
+| trim | tt, ss, ff | 106.7 min (35.6 a run) | 27.6 min a corner, mean of three |
+| settle1 | 3 corners at 0 and 85 C | 53.5 min (8.9 a run) | |
+| comparator | 30 samples at tt | 4.8 min | 3.8 min |
+| ota1_loop, ota2_loop, ota3_loop | 9, 3 and 3 | 3.9, 1.3 and 1.3 min | |
+| faults | cascode slip at 6 points, racing controls | 0.7 min | |
+| whole CI (.ci/run) | | 45.7 min wall | 248.2 min of CPU (246.9 user, 1.3 system) |
+
+The CI run's times are wall times of each run, with eight benches at once on 8 cores and up to four
+other simulations sharing the machine, so each is an upper bound on the run's CPU time. The total
+CPU time was measured over the whole of .ci/run (/usr/bin/time), and the separately timed runs by
+/usr/bin/time around `signoff sim`.
+
+A whole-converter run costs about 27 CPU-minutes with eight runs sharing the machine, more than
+twice the 12 CPU-minutes of the plan, so `make test` exceeds its 180 CPU-minutes (248 in the CI run)
+and would not finish within two hours on a 2-core machine. The attempts to cut it
+(solver settings, a shorter lead-in, reltol 3e-3 and 2e-3, the last two refused by the
+code-for-code check) are recorded in doc/failures.rst, and the item stays open in signoff/pending.
+
+## 5. Running it
 
 The Python packages are installed with `python3 -m pip install numpy pytest` (CI does this in
 .ci/run). Then two commands run everything on a fresh machine:
@@ -81,13 +155,10 @@ The Python packages are installed with `python3 -m pip install numpy pytest` (CI
 
 `make test` builds the logic for the co-simulation, runs the Icarus logic testbenches and pytest,
 runs `signoff run` on every configuration in signoff/, and prints signoff/pending. `make corners`
-repeats the ramp at tt, ss and ff. `make trim CORNER=ss` calibrates the skewed core of the trim
-bench, writes the codes to a trim file with its CRC, reads it back and converts the ramp without and
-with the codes, printing the jumps at each stage-1 threshold. It fails if the jumps of the two skewed
-capacitors remain after trim. `make mc`, `make core`, `make model`, `make inl` and `make logic` are
-not built yet and say so.
+repeats the ramp at tt, ss and ff, and `make trim CORNER=ss` runs the trim flow of section 3.
+`make mc`, `make core`, `make model`, `make inl` and `make logic` are not built yet and say so.
 
-## 4. Tools
+## 6. Tools
 
 The project needs these tools, all installed on this machine:
 
