@@ -206,10 +206,10 @@ def reset_differences(waves, vdd, cycles, first=0):
     if missing:
         raise MeasurementError("waves lack " + " ".join(missing))
     time = waves["time"]
+    start = RAMP + first * PERIOD
     top, out = [], []
     for (topp, topn), (outp, outn, kind) in zip(TOP_PLATES, OTA_OUTPUTS):
         sampling = "xdut.ph1" if kind == "odd" else "xdut.ph2"
-        start = RAMP + first * PERIOD
         top.append(transient.edge_difference(time, waves[sampling + "e"], waves[f"xdut.{topp}"],
                                              waves[f"xdut.{topn}"], vdd / 2, start, PERIOD, cycles - first))
         out.append(transient.edge_difference(time, waves[sampling], waves[f"xdut.{outp}"],

@@ -35,8 +35,8 @@ starts at VCM.
 
 Every figure below comes from the schematic (transistor-level SPICE subcircuits with estimated wire
 and bottom-plate loads). Nothing is drawn or extracted yet, and the real-number model is not built
-yet. The run named is `signoff run signoff/waspcal.toml` in `make test` on a fresh clone with an
-empty HOME ("CI run"), the last one made before this page was written, at the corners tt (1.80 V,
+yet. The run named is `signoff run signoff/waspcal.toml` in `make test` on a fresh clone of commit
+0e1bf86 with an empty HOME ("CI run"), at the corners tt (1.80 V,
 27 C), ss (1.71 V, 0 C, high res and cap) and ff (1.89 V, 85 C, low res and cap), with the loop and
 settling rows also at 0 and 85 C. The table gives each row's worst figure at each corner.
 
