@@ -36,8 +36,8 @@ starts at VCM.
 Every figure below comes from the schematic (transistor-level SPICE subcircuits with estimated wire
 and bottom-plate loads). Nothing is drawn or extracted yet, and the real-number model is not built
 yet. The run named is `signoff run signoff/waspcal.toml` in `make test` on a fresh clone of commit
-0e1bf86 with an empty HOME ("CI run"), at the corners tt (1.80 V,
-27 C), ss (1.71 V, 0 C, high res and cap) and ff (1.89 V, 85 C, low res and cap), with the loop and
+a1c0e55 with an empty HOME ("CI run"), which gave the same figures as the run of commit 0e1bf86
+before it, at the corners tt (1.80 V, 27 C), ss (1.71 V, 0 C, high res and cap) and ff (1.89 V, 85 C, low res and cap), with the loop and
 settling rows also at 0 and 85 C. The table gives each row's worst figure at each corner.
 
 | row | limit | tt | ss | ff | status |
@@ -73,9 +73,8 @@ The benches also print figures that no locked row judges, listed below from the 
 | largest top-plate difference as the plates open, stages 1 to 6 (mV) | ramp | 1.30 | 0.94 | 0.76 |
 | largest output difference as the output reset ends, stages 1 to 6 (mV) | ramp | 2.37 | 4.10 | 0.90 |
 
-The two reset figures were computed from the CI run's saved waves with the bench's present
-definition, which takes them over the conversions only (the CI run itself printed them over the
-first cycle after the supply ramp too, up to 39.7 mV at ss). Every stage-1 code comes in steps of
+The two reset figures are the largest over stages 1 to 6, taken over the conversions only, as the
+CI run printed them. Every stage-1 code comes in steps of
 half an LSB, because CAL_AVG = 0 averages nothing and the back end resolves half an LSB.
 
 Two block benches print figures that no locked row names, so `signoff run` does not run them. They
@@ -126,21 +125,21 @@ runs at once on 8 cores, so each figure includes the cost of a shared machine), 
 
 | bench | runs | sum of the runs' times in the CI run | separately timed run (CPU) |
 |---|---|---|---|
-| ramp | tt, ss, ff | 99.4 min (33.1 a run) | 26.7 min at tt, eight runs sharing the machine |
-| trim | tt, ss, ff | 106.7 min (35.6 a run) | 27.6 min a corner, mean of three |
-| settle1 | 3 corners at 0 and 85 C | 53.5 min (8.9 a run) | |
-| comparator | 30 samples at tt | 4.8 min | 3.8 min |
-| ota1_loop, ota2_loop, ota3_loop | 9, 3 and 3 | 3.9, 1.3 and 1.3 min | |
+| ramp | tt, ss, ff | 85.0 min (28.3 a run) | 26.7 min at tt, eight runs sharing the machine |
+| trim | tt, ss, ff | 86.5 min (28.8 a run) | 27.6 min a corner, mean of three |
+| settle1 | 3 corners at 0 and 85 C | 33.9 min (5.7 a run) | |
+| comparator | 30 samples at tt | 3.3 min | 3.8 min |
+| ota1_loop, ota2_loop, ota3_loop | 9, 3 and 3 | 2.3, 0.8 and 0.9 min | |
 | faults | cascode slip at 6 points, racing controls | 0.7 min | |
-| whole CI (.ci/run) | | 45.7 min wall | 248.2 min of CPU (246.9 user, 1.3 system) |
+| whole CI (.ci/run) | | 37.6 min wall | 205.4 min of CPU (204.2 user, 1.2 system) |
 
-The CI run's times are wall times of each run, with eight benches at once on 8 cores and up to four
-other simulations sharing the machine, so each is an upper bound on the run's CPU time. The total
+The CI run's times are wall times of each run, with up to eight benches at once on 8 cores and
+nothing else running, so each is close to the run's CPU time. The total
 CPU time was measured over the whole of .ci/run (/usr/bin/time), and the separately timed runs by
 /usr/bin/time around `signoff sim`.
 
 A whole-converter run costs about 27 CPU-minutes with eight runs sharing the machine, more than
-twice the 12 CPU-minutes of the plan, so `make test` exceeds its 180 CPU-minutes (248 in the CI run)
+twice the 12 CPU-minutes of the plan, so `make test` exceeds its 180 CPU-minutes (205 in the CI run)
 and would not finish within two hours on a 2-core machine. The attempts to cut it
 (solver settings, a shorter lead-in, reltol 3e-3 and 2e-3, the last two refused by the
 code-for-code check) are recorded in doc/failures.rst, and the item stays open in signoff/pending.
