@@ -17,13 +17,30 @@ FIRST = 4                      # start-up takes two cycles with the common-mode 
 # and the end points 4 LSB inside full scale.
 VALUES = sorted([-0.595, -0.525, -0.450, 0.450, 0.525, 0.595]
                 + [0.15 * k + offset for k in range(-2, 3) for offset in (-0.05, 0.0, 0.05)])
-POINTS = len(VALUES)
+
+# make trim reads the jump at each stage-1 boundary from the offsets of the
+# subranges on its two sides. Three points on each side, 25 mV or more from the
+# threshold (three comparator sigmas), a third of a raw step (LSB / 6) apart so
+# that their average spans one step of the raw resolution and its rounding
+# averages out; the three-a-subrange list leaves up to 0.49 LSB on an ideal
+# converter.
+LSB = 2 * (converter.VRP - converter.VRN) / 1024
+THRESHOLDS = [(2 * k - 7) * (converter.VRP - converter.VRN) / 8 for k in range(1, 7)]
+BOUNDARY_VALUES = sorted(threshold + side * (0.025 + step * LSB / 6)
+                         for threshold in THRESHOLDS for side in (-1, 1) for step in range(3))
 
 
-def stair():
-    values = VALUES
+def inputs():
+    """The bench's input list: the boundary list when make trim asks for it."""
+    choice = os.environ.get("WASPCAL_RAMP", "subranges")
+    if choice not in ("subranges", "boundaries"):
+        raise MeasurementError(f"WASPCAL_RAMP is {choice}, not subranges or boundaries")
+    return BOUNDARY_VALUES if choice == "boundaries" else VALUES
+
+
+def stair(values):
     # change the input in the middle of the amplifying phase before each sample
-    times = [converter.RAMP + (FIRST + index - 1) * converter.PERIOD + 300e-9 for index in range(POINTS)]
+    times = [converter.RAMP + (FIRST + index - 1) * converter.PERIOD + 300e-9 for index in range(len(values))]
     return list(zip(times, values))
 
 
@@ -36,15 +53,16 @@ def main():
         replace["mdac1"] = str(converter.skewed_core(env["SIGNOFF_DIR"])[0])
     codes = trimfile.read(trim_path) if trim_path else [0] * 16
     trim_bits = trimfile.code_bits(codes)
-    points = stair()
-    cycles = FIRST + POINTS + converter.LATENCY + 1
+    points = stair(inputs())
+    count = len(points)
+    cycles = FIRST + count + converter.LATENCY + 1
     stop = converter.RAMP + cycles * converter.PERIOD
     text = converter.deck(env, f"waspcal ramp at {env['SIGNOFF_CORNER']}", converter.levels(replace),
                           points, None, 0, trim_bits, stop, converter.vvp(), converter.reset_probes())
     folder = converter.run(env, text)
 
     log = converter.read_logic_log(folder / "logic.log")
-    samples = converter.sample_cycles(FIRST, POINTS)
+    samples = converter.sample_cycles(FIRST, count)
     outputs = converter.codes_by_cycle(log, samples)
     inputs = [value for _, value in points]
     codes = [outputs[cycle][0] for cycle in samples]
@@ -54,7 +72,7 @@ def main():
     waves = transient.read_wrdata(folder / "waves.txt")
     startup = converter.startup(waves, vdd)
     start = converter.RAMP + FIRST * converter.PERIOD
-    power = converter.power(waves, vdd, start, start + POINTS * converter.PERIOD)
+    power = converter.power(waves, vdd, start, start + count * converter.PERIOD)
     # over the conversions only, since the first cycle after the supply ramp
     # still carries its start-up transient
     top, out = converter.reset_differences(waves, vdd, cycles, FIRST)

@@ -23,18 +23,27 @@ LIMIT = 0.64
 COMPARATORS = range(1, 7)       # comparator k switches sub-DAC unit Ck
 
 
-def sim(bench, corner, extra):
+def start(bench, corner, extra):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
-    result = subprocess.run(command, cwd=ROOT, env={**os.environ, **extra}, capture_output=True, text=True)
-    print(result.stdout.strip())
+    return subprocess.Popen(command, cwd=ROOT, env={**os.environ, **extra},
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+
+def finish(process, bench, corner):
+    stdout, stderr = process.communicate()
+    print(stdout.strip())
     # signoff sim exits with 1 when a row of the bench is missed or not measured
     # (model_agreement has no model yet), so a run is judged by what it wrote.
-    if result.returncode not in (0, 1) or f"the command of bench {bench} exited" in result.stdout:
-        sys.exit(f"{bench} at {corner} failed:\n{result.stderr}")
+    if process.returncode not in (0, 1) or f"the command of bench {bench} exited" in stdout:
+        sys.exit(f"{bench} at {corner} failed:\n{stderr}")
     folder = ROOT / "build" / "signoff" / f"waspcal.sim.{bench}" / "spec" / bench / corner
     if not folder.is_dir():
         sys.exit(f"{bench} at {corner} left no run folder {folder}")
     return folder
+
+
+def sim(bench, corner, extra):
+    return finish(start(bench, corner, extra), bench, corner)
 
 
 def jumps(folder, path, codes):
@@ -68,8 +77,19 @@ def main():
     out = ROOT / "build" / "trim" / corner
     out.mkdir(parents=True, exist_ok=True)
 
-    # Calibrate and keep the codes through a trim record
-    folder = sim("trim", corner, {})
+    # Calibrate, and convert the boundary list on the skewed core without codes
+    # at the same time: the two benches run in folders of their own.
+    dense = {"WASPCAL_SKEW": "1", "WASPCAL_RAMP": "boundaries"}
+    calibration = start("trim", corner, {})
+    untrimmed = start("ramp", corner, dense)
+    try:
+        folder = finish(calibration, "trim", corner)
+    except SystemExit:
+        untrimmed.kill()
+        raise
+    before = jumps(finish(untrimmed, "ramp", corner), out / "before.csv", [0] * trimfile.CODES)
+
+    # Keep the codes through a trim record, then reconvert with them
     log = converter.read_logic_log(folder / "logic.log")
     if len(log["cals"]) != 1:
         sys.exit(f"{len(log['cals'])} calibrations ended in the trim run, one expected")
@@ -78,11 +98,7 @@ def main():
     trimfile.write(record, codes)
     if trimfile.read(record) != codes:
         sys.exit(f"{record} reads back other codes than were written")
-
-    # Reconvert without and with the codes
-    before = jumps(sim("ramp", corner, {"WASPCAL_SKEW": "1"}), out / "before.csv", [0] * trimfile.CODES)
-    after = jumps(sim("ramp", corner, {"WASPCAL_SKEW": "1", "WASPCAL_TRIM": str(record)}),
-                  out / "after.csv", codes)
+    after = jumps(sim("ramp", corner, {**dense, "WASPCAL_TRIM": str(record)}), out / "after.csv", codes)
 
     names = [f"C{k}" for k in COMPARATORS]
     with open(out / "jumps.csv", "w") as handle:

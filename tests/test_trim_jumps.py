@@ -46,12 +46,12 @@ def convert(volts, offset, errors):
     return raw | thermometer(flash) << 20
 
 
-def ramp_jumps(folder, offset, errors, applied, read=None):
+def ramp_jumps(folder, offset, errors, applied, read=None, values=ramp.VALUES):
     """Jumps that make trim reads from a ramp logged with the codes applied
     and read back under the codes read."""
-    raws = [convert(volts, offset, errors) for volts in ramp.VALUES]
+    raws = [convert(volts, offset, errors) for volts in values]
     logged = [output_code(corrected_value(raw, applied)) for raw in raws]
-    converter.write_table(folder / "ramp.csv", ramp.VALUES, logged, raws)
+    converter.write_table(folder / "ramp.csv", values, logged, raws)
     return trim_flow.jumps(folder, folder / "read.csv", applied if read is None else read)
 
 
@@ -81,6 +81,35 @@ def test_trim_separates_at_every_offset(tmp_path, offset):
     after = ramp_jumps(tmp_path, offset, SKEW, TRIM)
     assert max(abs(value) for value in ideal.values()) < trim_flow.LIMIT
     assert trim_failures(before, after, NAMES, SKEWED, trim_flow.LIMIT) == []
+
+
+def test_boundary_list_reads_an_ideal_converter_within_a_fifth_of_an_lsb(tmp_path):
+    worst = max(max(abs(value) for value in
+                    ramp_jumps(tmp_path, offset, IDEAL, ZERO, values=ramp.BOUNDARY_VALUES).values())
+                for offset in OFFSETS)
+    assert worst < 0.2
+
+
+@pytest.mark.parametrize("offset", OFFSETS[:20])
+def test_trim_separates_on_the_boundary_list(tmp_path, offset):
+    before = ramp_jumps(tmp_path, offset, SKEW, ZERO, values=ramp.BOUNDARY_VALUES)
+    after = ramp_jumps(tmp_path, offset, SKEW, TRIM, values=ramp.BOUNDARY_VALUES)
+    assert trim_failures(before, after, NAMES, SKEWED, trim_flow.LIMIT) == []
+    assert max(abs(value) for value in after.values()) < 0.35
+
+
+def test_boundary_list_keeps_three_points_each_side_of_every_threshold():
+    for threshold in ramp.THRESHOLDS:
+        below = [v for v in ramp.BOUNDARY_VALUES if threshold - 0.03 < v < threshold]
+        above = [v for v in ramp.BOUNDARY_VALUES if threshold < v < threshold + 0.03]
+        assert len(below) == len(above) == 3
+        assert min(abs(v - threshold) for v in below + above) > 0.025 - 1e-9
+
+
+def test_unknown_input_list_fails(monkeypatch):
+    monkeypatch.setenv("WASPCAL_RAMP", "dense")
+    with pytest.raises(MeasurementError):
+        ramp.inputs()
 
 
 # ------------------------------------------------------------------------------
