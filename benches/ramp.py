@@ -30,7 +30,7 @@ BOUNDARY_VALUES = sorted(threshold + side * (0.025 + step * LSB / 6)
                          for threshold in THRESHOLDS for side in (-1, 1) for step in range(3))
 
 
-def inputs():
+def input_list():
     """The bench's input list: the boundary list when make trim asks for it."""
     choice = os.environ.get("WASPCAL_RAMP", "subranges")
     if choice not in ("subranges", "boundaries"):
@@ -53,7 +53,7 @@ def main():
         replace["mdac1"] = str(converter.skewed_core(env["SIGNOFF_DIR"])[0])
     codes = trimfile.read(trim_path) if trim_path else [0] * 16
     trim_bits = trimfile.code_bits(codes)
-    points = stair(inputs())
+    points = stair(input_list())
     count = len(points)
     cycles = FIRST + count + converter.LATENCY + 1
     stop = converter.RAMP + cycles * converter.PERIOD

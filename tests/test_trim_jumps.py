@@ -109,7 +109,7 @@ def test_boundary_list_keeps_three_points_each_side_of_every_threshold():
 def test_unknown_input_list_fails(monkeypatch):
     monkeypatch.setenv("WASPCAL_RAMP", "dense")
     with pytest.raises(MeasurementError):
-        ramp.inputs()
+        ramp.input_list()
 
 
 # ------------------------------------------------------------------------------
