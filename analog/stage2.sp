@@ -33,20 +33,25 @@ XBF6  F6 PH2 PH2B FS6 FSB6 VDD VSS inlatch
 XBF7  F7 PH2 PH2B FS7 FSB7 VDD VSS inlatch
 
 *==============================================================================
-* Comparators, latched as PH2 falls
+* Comparators, latched as PH2E falls
 *==============================================================================
+* They latch on the early edge, with this stage's top plates, while stage 1
+* still holds its output in its loop. Latched as PH2 fell, they raced the
+* stage-1 output reset that starts one non-overlap gap later: an input of
+* -582 mV read above the -375 mV threshold when the reset came first.
 * Once the top plates open, the stage-1 output carries little capacitance, and
 * the common-mode kick of six comparators turning on shifts the signal pair
 * against the stiff ladder taps, which moves the outer thresholds. The 250 fF
 * reservoirs keep that kick small and stay inside the stage-1 load budget.
+XCK PH2E CKL VDD VSS inv wn=2 wp=4   $ six W=4 tails, about 40 fF: an edge of 0.1 ns
 XKRP INP VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XKRN INN VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XCMP1 INP INN T3 T13 PH2B R0 QB1 VDD VSS strongarm
-XCMP2 INP INN T5 T11 PH2B R1 QB2 VDD VSS strongarm
-XCMP3 INP INN T7 T9 PH2B R2 QB3 VDD VSS strongarm
-XCMP4 INP INN T9 T7 PH2B R3 QB4 VDD VSS strongarm
-XCMP5 INP INN T11 T5 PH2B R4 QB5 VDD VSS strongarm
-XCMP6 INP INN T13 T3 PH2B R5 QB6 VDD VSS strongarm
+XCMP1 INP INN T3 T13 CKL R0 QB1 VDD VSS strongarm
+XCMP2 INP INN T5 T11 CKL R1 QB2 VDD VSS strongarm
+XCMP3 INP INN T7 T9 CKL R2 QB3 VDD VSS strongarm
+XCMP4 INP INN T9 T7 CKL R3 QB4 VDD VSS strongarm
+XCMP5 INP INN T11 T5 CKL R4 QB5 VDD VSS strongarm
+XCMP6 INP INN T13 T3 CKL R5 QB6 VDD VSS strongarm
 
 *==============================================================================
 * Capacitor array (20 fF units, W = L = 3.01 um)
