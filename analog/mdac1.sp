@@ -18,7 +18,7 @@
 + SAB SB C0APUB C0APD C0BPUB C0BPD C0ANUB C0AND C0BNUB C0BND
 + UB0 UB1 UB2 UB3 UB4 UB5 UB6 UB7 D0 D1 D2 D3 D4 D5 D6 D7
 + U0 U1 U2 U3 U4 U5 U6 U7 DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7
-+ PH1 PH1B PH1E PH1EB PH2 PH2B
++ PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB
 + OAP OAN OUTP OUTN CMCO CMCI
 + VRP VRN VCM VBN VBP VCN VCP VSN VSP VBCM VDD VSS
 
@@ -208,5 +208,9 @@ XRSN OUTN VCM PH1 PH1B VDD VSS tgate wn=16 wp=32
 * Amplifier
 *==============================================================================
 XOTA TOPN TOPP OAP OAN CMCI VBN VBP VCN VCP VSN VSP VDD VSS ota_fc scale=1
-XCMFB OUTP OUTN VCM VBCM CMCO PH1 PH1B PH2 PH2B VDD VSS cmfb_sc
+* The refresh capacitors leave the outputs as PH2E falls, before the stage-2
+* comparators that latch on that edge kick the outputs' common mode; sharing
+* until PH2 fell stored that kick and held the output common mode up to 20 mV
+* high through every amplifying phase.
+XCMFB OUTP OUTN VCM VBCM CMCO PH1 PH1B PH2E PH2EB VDD VSS cmfb_sc
 .ends mdac1

@@ -22,7 +22,7 @@ XLAD VRP VRN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VSS ladder
 XS1 INP INN O1P O1N T3 T5 T7 T9 T11 T13
 + K10 K8 K9 K0 K1 K2 K3 K4 K5 K6 K7
 + R0 R1 R2 R3 R4 R5
-+ PH1 PH1B PH1E PH1EB PH2 PH2B
++ PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB
 + VRP VRN VCM VBN VBP VCN VCP VSN VSP VBCM RSTN VDD VSS stage1
 XS2 O1P O1N O2P O2N T3 T5 T7 T9 T11 T13
 + K21 K19 K20 K11 K12 K13 K14 K15 K16 K17 K18

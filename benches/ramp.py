@@ -55,8 +55,10 @@ def main():
     trim_bits = trimfile.code_bits(codes)
     points = stair(input_list())
     count = len(points)
-    cycles = FIRST + count + converter.LATENCY + 1
-    stop = converter.RAMP + cycles * converter.PERIOD
+    # The last conversion's code line is written as the clock falls in cycle
+    # FIRST + count - 1 + LATENCY; the run stops 50 ns later.
+    cycles = FIRST + count + converter.LATENCY
+    stop = converter.RAMP + (cycles - 1) * converter.PERIOD + converter.PERIOD / 2 + 50e-9
     text = converter.deck(env, f"waspcal ramp at {env['SIGNOFF_CORNER']}", converter.levels(replace),
                           points, None, 0, trim_bits, stop, converter.vvp(), converter.reset_probes())
     folder = converter.run(env, text)
@@ -75,7 +77,7 @@ def main():
     power = converter.power(waves, vdd, start, start + count * converter.PERIOD)
     # over the conversions only, since the first cycle after the supply ramp
     # still carries its start-up transient
-    top, out = converter.reset_differences(waves, vdd, cycles, FIRST)
+    top, out = converter.reset_differences(waves, vdd, cycles - 1, FIRST)
 
     converter.write_table(folder / "ramp.csv", inputs, codes, raws)
     print(f"max_error_lsb = {linearity.best_fit_error(inputs, codes):.4f}")

@@ -48,7 +48,7 @@ XLAD vrp vrn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
 XS1 inp inn o1p o1n t3 t5 t7 t9 t11 t13
 + 0 0 0 0 0 0 0 0 0 0 0
 + r0 r1 r2 r3 r4 r5
-+ ph1 ph1b ph1e ph1eb ph2 ph2b
++ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
 + vrp vrn vcm vbn vbp vcn vcp vsn vsp vbcm vdd vdd 0 stage1
 XS2 o1p o1n o2p o2n t3 t5 t7 t9 t11 t13
 + 0 0 0 0 0 0 0 0 0 0 0

@@ -170,6 +170,21 @@ whole-converter runs were made cheaper.
        KLU and a 5 ns largest step, settle1 read 0.0036% at ss and 0 C and 0.0057% at worst over
        every corner and temperature. No separate run split the two changes, so the share of each
        is not known.
+   * - stage2
+     - A study of looser charge tolerances on the typical ramp deck cut to its first seven cycles
+       (ngspice, five runs sharing the machine) found one conversion, the first ramp point
+       (-0.595 V), whose stage-2 decision turned with chgtol 1e-13: stage 2 read the stage-1
+       output of -582 mV above its -375 mV threshold, and its own output went to -1130 mV instead
+       of -531 mV. The waves of both runs, with the comparator nodes saved, showed the cause: the
+       stage-2 comparators latched as PH2 fell, and the stage-1 output reset that starts one
+       non-overlap gap later had already moved that output to -551 mV and was taking it through
+       the threshold while the comparator regenerated. With the default tolerance the latch won
+       the race by a fraction of a nanosecond.
+     - The stage-2 comparators latch as PH2E falls (a local inverter on PH2E, n2/p4 for six
+       W=4 tails), with stage 2's own top plates and while stage 1 still holds its output in its
+       loop, as the cells and the flash already did. The same seven-cycle deck then read the
+       same stage outputs as the old design within 0.1 mV at every sampling instant after
+       start-up, and the decision no longer turned under chgtol 1e-13, with or without bypass.
    * - make trim at ss
      - Its one run (README.md, section 3) trimmed C5 from 1.52 to 0.02 LSB but left C2 at +0.68
        and the untrimmed C1 boundary at 0.69 LSB, past its 0.64 LSB limit. The boundaries
