@@ -153,8 +153,14 @@ Each finding is listed with its failing case, its severity, the fix and its cove
    * - R14
      - Aperture skew and comparator kickback take 28 and 32 mV of the 75 mV stage-1 redundancy.
      - major
-     - Still to come with the block limits (skew and kickback measured at ss and budgeted).
-     - listed in signoff/pending.
+     - In part: the stage-2 comparators now latch as PH2E falls, after stage 2's top plates open
+       and before stage 1 leaves its loop (they raced it on the PH2 edge), with a W=2 L=0.5 pair
+       that cut the kick on the stage-1 output from 46 to 19 mV differential in a seven-cycle
+       typical deck, and the stage-1 refresh capacitors leave the outputs before that kick. The
+       skew and kickback figures at ss, the stage-2 comparator offset and the budget are still
+       to come with the block limits.
+     - the typical deck's waves (doc/failures.rst, section 2); the ss figures are listed in
+       signoff/pending.
    * - R15
      - The bootstrap discharge cascode sees up to VIN + VDD, and the switch briefly ties IN to
        VSS at turn-off.

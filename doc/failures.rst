@@ -176,15 +176,26 @@ whole-converter runs were made cheaper.
        (-0.595 V), whose stage-2 decision turned with chgtol 1e-13: stage 2 read the stage-1
        output of -582 mV above its -375 mV threshold, and its own output went to -1130 mV instead
        of -531 mV. The waves of both runs, with the comparator nodes saved, showed the cause: the
-       stage-2 comparators latched as PH2 fell, and the stage-1 output reset that starts one
-       non-overlap gap later had already moved that output to -551 mV and was taking it through
-       the threshold while the comparator regenerated. With the default tolerance the latch won
-       the race by a fraction of a nanosecond.
+       stage-2 comparators latched as PH2 fell, and on that edge stage 1 leaves its loop, so its
+       output moved by 90 mV within 0.7 ns (to -551 mV, then through the threshold) while the
+       comparator regenerated. With the default tolerance the latch won the race.
      - The stage-2 comparators latch as PH2E falls (a local inverter on PH2E, n2/p4 for six
-       W=4 tails), with stage 2's own top plates and while stage 1 still holds its output in its
-       loop, as the cells and the flash already did. The same seven-cycle deck then read the
-       same stage outputs as the old design within 0.1 mV at every sampling instant after
-       start-up, and the decision no longer turned under chgtol 1e-13, with or without bypass.
+       W=4 tails), with stage 2's own top plates and while stage 1 still holds its output, as the
+       cells and the flash already did.
+   * - stage2, mdac1
+     - Latching inside the stage-1 amplifying phase put the comparators' kick into stage 1's loop:
+       with the W=4 L=0.6 pair the kick on the stage-1 output read 46 mV differential and 59 mV
+       common mode (seven-cycle deck at tt), and the stage-1 switched-capacitor common-mode
+       feedback, whose refresh capacitors stayed on the outputs until PH2 fell, stored it: the
+       output common mode sat 20 mV high through every amplifying phase (0.918 against 0.898 V),
+       and the typical ramp's start-up figure failed its 20 mV window at the end of the record.
+       A make trim run at ss on that design read errors of 10 LSB at points of the upper half.
+     - The stage-2 input pair is W=2 L=0.5 (kick 19 mV differential and 25 mV common mode; the
+       W=1 L=0.35 pair of the cells read 6 and 10 mV but would take the offset to about 22 mV
+       sigma), and the stage-1 refresh capacitors leave the outputs as PH2E falls (mdac1 and
+       stage1 gain the PH2E and PH2EB ports). The seven-cycle decks then read the output common
+       mode at 0.898 V at tt and 0.897 V at ff, as before the change, and the stage outputs within
+       0.13 mV of the old design's at every sampling instant after start-up in stages 1 and 2.
    * - make trim at ss
      - Its one run (README.md, section 3) trimmed C5 from 1.52 to 0.02 LSB but left C2 at +0.68
        and the untrimmed C1 boundary at 0.69 LSB, past its 0.64 LSB limit. The boundaries
