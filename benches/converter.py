@@ -102,10 +102,7 @@ ALOGIC [dclk drst dcal da3 da2 da1 da0 {vector("dt", 128)} {vector("dr", 27)}]
 ABOUT [{vector("dk", 22)}] [{vector("ka", 22)}] toanalog
 {chr(10).join(f"RK{index} ka{index} k{index} 1k" for index in range(22))}
 
-* chgtol 1e-13 (the default 1e-14 C floor held every small device charge to
-* the truncation-error limit) and device bypass halve the run's cost; the
-* typical ramp and trim runs were checked code for code against the defaults
-.options klu method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-13 bypass=1
+.options klu method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6
 .control
 save {saved}
 tran 0.2n {stop:.4e} 0 5n

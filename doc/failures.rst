@@ -211,6 +211,7 @@ whole-converter runs were made cheaper.
 
 A whole-converter run is held to 12 CPU-minutes by the plan. The attempts below were made in turn,
 each on a typical ramp or trim run, and the run cost stays above it (signoff/pending, run-cost).
+Attempts 1, 2 and 6 were adopted; 3, 4 and 5 were refused by the code-for-code check.
 
 .. list-table::
    :header-rows: 1
@@ -241,14 +242,41 @@ each on a typical ramp or trim run, and the run cost stays above it (signoff/pen
      - The same two decks with reltol 2e-3.
      - 20.4 and 22.3 CPU-minutes. 8 of 21 ramp codes moved by one LSB (0.8188 LSB against
        0.5017), and the trim bench read 1.0 LSB (C0 and C1 -1 LSB, C5 -2 LSB). Refused.
+   * - 5. Charge tolerance and device bypass
+     - A profile of the typical ramp deck cut to its first seven cycles, run at once with each
+       option alone and together (five runs sharing the machine): abstol 1e-10 and vntol 1e-5
+       changed no time point or iteration; chgtol 1e-13 took the time points from 3,469 to 1,776
+       and the transient time from 257 to 174 s; bypass cut the load time by a third; chgtol
+       1e-12 (60 s) turned stage-1 decisions and was dropped. Then the typical ramp and trim runs
+       of commit d25346e with chgtol 1e-13 and bypass against the defaults, code for code
+       (section 4).
+     - 11.1 and 12.0 CPU-minutes against 21.6 and 22.7 with the defaults, eight runs sharing the
+       machine. The trim run kept all 22 raw words and all 16 codes; the ramp moved 3 of 21 raw
+       words by one raw step, 2 of them across a code (section 4), and read 0.5431 LSB against
+       0.5017. The ramp at ss and ff read 0.5017 and 0.5619 LSB against 0.5345 and 0.5017, in
+       13.2 and 9.9 CPU-minutes. But make trim's ramp at ss (36 points beside the stage-1
+       thresholds, skewed core) read its last point 9 LSB high with chgtol 1e-13, with bypass
+       (commit 27d4ead) and without it: the stage-2 comparator at -75 mV tripped on a stage-1
+       output of -190.8 mV, and the stage-2 output went to -763 mV instead of -163 mV. With the
+       defaults the same deck read that point right (855) and every other as before. A decision
+       116 mV from its threshold that turns with a charge tolerance is a finding, not noise, so
+       the options were refused, and the decks keep the defaults. The cause of the turned
+       decision is not found yet (signoff/pending, run-cost).
+   * - 6. A shorter tail
+     - The ramp stops 50 ns after the clock falls in the cycle where the last code line is
+       written, instead of two cycles later (29.6 cycles, was 31).
+     - The same codes; about 4% of the run. Adopted.
 
-reltol 1e-3 leaves a tolerance near 0.9 mV on nodes at 0.9 V, close to one LSB, and the
+Before attempt 5, reltol 1e-3 leaves a tolerance near 0.9 mV on nodes at 0.9 V, close to one LSB, and the
 comparator decisions and the stage-1 residue need all of it. A profile of the typical ramp deck cut
 to its first seven cycles (ngspice rusage, nine runs sharing the machine) shows where the rest goes:
 196 s to expand and parse the kit's binned device subcircuits into 458,000 lines, then 3,469 time
 points of which 866 were rejected, 5.4 Newton iterations a point, and 79% of the transient time in
 loading the device equations. The rejected points and the iterations cluster after the clock edges,
 where 31 comparators regenerate and every switch moves, and are the next place to look.
+
+The same profile put the remaining time points after attempt 5 at about 190 a cycle: 80 of them
+are the 5 ns largest step that the plan sets, and the rest fall in the 20 ns after each clock edge.
 
 4. Solver settings, code for code
 =================================
@@ -352,3 +380,133 @@ the new settings were adopted.
      - 1020
      - 1020
      - yes
+
+Attempt 5 (section 3) was checked the same way. The typical ramp and trim runs of commit d25346e
+were run once with the defaults (chgtol 1e-14, no
+bypass) and once with chgtol 1e-13 and device bypass, all else equal, eight runs sharing the
+machine. The trim run's 22 cal conversions kept every raw word and corrected value (their logged
+times moved by 0.3 ns at most), and its 16 codes are the same (C2 +1.5, C5 -1.5 LSB, all others 0;
+0.2204 LSB from the netlist's values in both). The ramp's codes are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Input (V)
+     - Code, defaults
+     - Code, chgtol and bypass
+     - Raw words equal
+     - Values (LSB), defaults and new
+   * - -0.595
+     - 3
+     - 3
+     - yes
+     - same
+   * - -0.525
+     - 63
+     - 63
+     - yes
+     - same
+   * - -0.450
+     - 127
+     - 127
+     - yes
+     - same
+   * - -0.350
+     - 213
+     - 213
+     - yes
+     - same
+   * - -0.300
+     - 255
+     - 256
+     - no
+     - 255.5, 256.0
+   * - -0.250
+     - 298
+     - 298
+     - yes
+     - same
+   * - -0.200
+     - 341
+     - 341
+     - yes
+     - same
+   * - -0.150
+     - 384
+     - 384
+     - yes
+     - same
+   * - -0.100
+     - 426
+     - 426
+     - yes
+     - same
+   * - -0.050
+     - 469
+     - 469
+     - no
+     - 469.5, 469.0
+   * - +0.000
+     - 512
+     - 512
+     - yes
+     - same
+   * - +0.050
+     - 554
+     - 555
+     - no
+     - 554.5, 555.0
+   * - +0.100
+     - 597
+     - 597
+     - yes
+     - same
+   * - +0.150
+     - 640
+     - 640
+     - yes
+     - same
+   * - +0.200
+     - 683
+     - 683
+     - yes
+     - same
+   * - +0.250
+     - 725
+     - 725
+     - yes
+     - same
+   * - +0.300
+     - 768
+     - 768
+     - yes
+     - same
+   * - +0.350
+     - 811
+     - 811
+     - yes
+     - same
+   * - +0.450
+     - 896
+     - 896
+     - yes
+     - same
+   * - +0.525
+     - 960
+     - 960
+     - yes
+     - same
+   * - +0.595
+     - 1020
+     - 1020
+     - yes
+     - same
+
+The three raw words that moved moved by one raw step (half an LSB) each, at points whose value
+lies next to a raw step's edge: -0.300 V sits on the ideal transition from 255 to 256. The
+deck-level comparison of the stage outputs puts the options' error at 0.4 mV or less on the
+stage-1 output, 0.1 mV at the input or 0.085 LSB, so a point within that distance of an edge may
+move by a step and no other can. The trim run, whose values sit mid-code by design, moved none.
+On these two runs alone the options would have passed, but the ramp of make trim at ss then
+turned a decision 116 mV from its threshold (section 3, attempt 5), and the options were refused.

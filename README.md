@@ -26,8 +26,9 @@ flash whose thresholds sit half a step up (11 raw bits).
 
 Each stage latches its forced code and injection selects while it samples and holds them while it
 amplifies, so a control from the logic never reaches the switches while the next stage samples.
-The comparators of the 1.5-bit cells and the flash latch on the early edge of their sampling
-phase, while the flip-around cell that drives them is still in its loop. While RST_N is low, every
+The comparators of stage 2, the 1.5-bit cells and the flash latch on the early edge of their
+sampling phase, while the stage that drives them is still in its loop, and the stage-1 common-mode
+refresh leaves its outputs on that edge, before the stage-2 comparators kick them. While RST_N is low, every
 stage ties its CMFB control to its bias level in the output-reset phase, so the output common mode
 starts at VCM.
 
