@@ -84,8 +84,9 @@ Each finding is listed with its failing case, its severity, the fix and its cove
      - major
      - Comparator k drives Ck in stage1 and stage2, in the order the logic assumes (raw bit k-1).
        make trim applies the measured codes and checks every boundary's jump.
-     - make trim at ss, run once: it failed its own check at C1 and C2 (README.md, section 3),
-       and stays open in signoff/pending (trim-applied-codes).
+     - make trim at ss: its first run (commit 52d4adc) failed its own check at C1 and C2 on a
+       check that could not resolve its limit; its run of commit e1f7e0f, with three ramp points
+       on each side of every threshold, passed (README.md, section 3).
    * - C2
      - A scan line stuck low gives 136 zero bits, whose CRC with a zero start is 0, so an untrimmed
        part would be accepted.
@@ -135,7 +136,7 @@ Each finding is listed with its failing case, its severity, the fix and its cove
      - major
      - Still to come with the block limits: the step after the common mode has settled, with
        both values read in one long PH2.
-     - settling row, met at every corner and temperature in the CI run (0.0057% at worst) with
+     - settling row, met at every corner and temperature in the CI run of e1f7e0f (0.0022% at worst) with
        the bench as it stands; the bench's rework is listed in signoff/pending (review-R11).
    * - R12
      - ota2_loop and ota3_loop omit the flip and short switches that sit in their loops.
@@ -180,8 +181,9 @@ Each finding is listed with its failing case, its severity, the fix and its cove
      - major
      - make trim fails unless the jumps at C2 and C5 exceed the limit before trim and every
        boundary's jump is within it after.
-     - make trim, with its printed jumps in README.md; its one run at ss failed the after-trim
-       check at C1 and C2 (trim-applied-codes in signoff/pending).
+     - make trim, with its printed jumps in README.md; its run at ss of commit e1f7e0f passed
+       (C2 and C5 at -0.98 and +1.52 LSB before trim, every boundary at +0.52 LSB or less
+       after).
    * - R18
      - A stage-2 fault reads as a uniform stage-1 error.
      - minor
@@ -201,8 +203,11 @@ Each finding is listed with its failing case, its severity, the fix and its cove
      - A whole-converter run costs about 50 CPU-minutes against 12 planned.
      - major
      - KLU, xtrtol 7 and a 5 ns largest step in every transient deck, the common-mode preset for
-       a shorter lead-in, and a looser reltol only after a code-for-code check.
-     - each bench's CPU time and the whole CI's total in README.md.
+       a shorter lead-in, a shorter ramp tail, and a looser tolerance only after a code-for-code
+       check (reltol 3e-3 and 2e-3, and chgtol 1e-13 with bypass, were refused). A run still costs
+       22 to 27 CPU-minutes on a shared machine.
+     - each bench's CPU time and the whole CI's total in README.md; the budget is open in
+       signoff/pending (run-cost).
    * - R21
      - The typical ramp misses by 1.13 LSB, at the two subranges next to the outer ones.
      - major

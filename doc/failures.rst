@@ -202,9 +202,11 @@ whole-converter runs were made cheaper.
        without skew read 0.18 to 0.69 LSB with codes of 0. Three ramp points a subrange at
        half-LSB resolution let an ideal converter read up to 0.49 LSB at C1 and C6, and a
        calibration with CAL_AVG = 0 gives codes in half-LSB steps (+1.5 against +1.25 LSB).
-     - Not fixed yet. The check needs more ramp points a subrange around each boundary for make
-       trim alone, and finer codes, before its limit can be judged. The item stays open
-       (trim-applied-codes).
+     - make trim's ramp takes three points on each side of every stage-1 threshold (36 points),
+       a sixth of an LSB apart, which reads an ideal converter within 0.0015 LSB. Its run of
+       commit e1f7e0f passed: C2 -0.98 to +0.52 LSB, C5 +1.52 to +0.02, the other boundaries
+       +0.18 to +0.23 before and after. The codes stay in half-LSB steps (CAL_AVG = 0), which
+       leaves C2 at +0.52.
 
 3. Run cost
 ===========
@@ -260,8 +262,10 @@ Attempts 1, 2 and 6 were adopted; 3, 4 and 5 were refused by the code-for-code c
        output of -190.8 mV, and the stage-2 output went to -763 mV instead of -163 mV. With the
        defaults the same deck read that point right (855) and every other as before. A decision
        116 mV from its threshold that turns with a charge tolerance is a finding, not noise, so
-       the options were refused, and the decks keep the defaults. The cause of the turned
-       decision is not found yet (signoff/pending, run-cost).
+       the options were refused, and the decks keep the defaults. A deck of the last six points
+       alone (four cycles of lead-in) read that point right with the same options, so the turned
+       decision depends on the run's history; its cause is not found yet (signoff/pending,
+       run-cost).
    * - 6. A shorter tail
      - The ramp stops 50 ns after the clock falls in the cycle where the last code line is
        written, instead of two cycles later (29.6 cycles, was 31).

@@ -37,9 +37,9 @@ starts at VCM.
 Every figure below comes from the schematic (transistor-level SPICE subcircuits with estimated wire
 and bottom-plate loads). Nothing is drawn or extracted yet, and the real-number model is not built
 yet. The run named is `signoff run signoff/waspcal.toml` in `make test` on a fresh clone of commit
-a1c0e55 with an empty HOME ("CI run"), which gave the same figures as the run of commit 0e1bf86
-before it, at the corners tt (1.80 V, 27 C), ss (1.71 V, 0 C, high res and cap) and ff (1.89 V, 85 C, low res and cap), with the loop and
-settling rows also at 0 and 85 C. The table gives each row's worst figure at each corner.
+e1f7e0f with an empty HOME ("CI run"), at the corners tt (1.80 V, 27 C), ss (1.71 V, 0 C, high res
+and cap) and ff (1.89 V, 85 C, low res and cap), with the loop and settling rows also at 0 and
+85 C. The table gives each row's worst figure at each corner.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ settling rows also at 0 and 85 C. The table gives each row's worst figure at eac
 | ota1_cm_phase_margin (deg) | 45 min | 79.3 | 76.5 | 83.6 | met |
 | ota2_phase_margin, ota2_cm_phase_margin (deg) | 60, 45 min | 80.2, 77.3 | 81.3, 76.9 | 78.7, 81.5 | met |
 | ota3_phase_margin, ota3_cm_phase_margin (deg) | 60, 45 min | 80.3, 79.6 | 81.5, 80.2 | 78.8, 82.2 | met |
-| settling, stage-1 residue 180 ns after a full-scale step (% of FS) | 0.1 max | 0.0056 (85 C) | 0.0057 (85 C) | 0.0051 (85 C) | met |
+| settling, stage-1 residue 180 ns after a full-scale step (% of FS) | 0.1 max | 0.0022 (85 C) | 0.0019 (85 C) | 0.0021 (85 C) | met |
 | comparator_offset, sigma of 30 samples (mV) | 12 max | 8.59 | | | met |
 | error_codes, stage-1 codes against the netlist's capacitors (LSB) | 1 max | 0.22 | 0.25 | 0.19 | met |
 | function_typical, ramp error from the best-fit line (LSB) | 1 max | 0.50 | | | met |
@@ -61,7 +61,7 @@ settling rows also at 0 and 85 C. The table gives each row's worst figure at eac
 
 Outside signoff, `bash tests/logic/run.sh` passes 60 of 60 checks of the logic in the CI run (the
 reset test with no unknown output, the phase-aware control timing and the guard conversions
-included), and pytest passes 283 of 283 tests of waspcal/ and the benches. Both planted faults (the
+included), and pytest passes 306 of 306 tests of waspcal/ and the benches. Both planted faults (the
 stage-1 OTA cascode slip and the racing stage-2 controls) were caught.
 
 The benches also print figures that no locked row judges, listed below from the same CI run.
@@ -71,15 +71,16 @@ The benches also print figures that no locked row judges, listed below from the 
 | stage-1 codes of C2 and C5, measured (LSB) | trim | +1.5, -1.5 | +1.5, -1.5 | +1.5, -1.5 |
 | the same, from the netlist's capacitors (LSB) | trim | +1.28, -1.28 | +1.25, -1.25 | +1.31, -1.31 |
 | stage2_max_error_lsb, stage-2 codes against their netlist values | trim | 0 | 0 | 0 |
-| largest top-plate difference as the plates open, stages 1 to 6 (mV) | ramp | 1.30 | 0.94 | 0.76 |
-| largest output difference as the output reset ends, stages 1 to 6 (mV) | ramp | 2.37 | 4.10 | 0.90 |
+| largest top-plate difference as the plates open, stages 1 to 6 (mV) | ramp | 1.34 | 0.94 | 1.51 |
+| largest output difference as the output reset ends, stages 1 to 6 (mV) | ramp | 3.44 | 4.68 | 1.69 |
 
 The two reset figures are the largest over stages 1 to 6, taken over the conversions only, as the
 CI run printed them. Every stage-1 code comes in steps of
 half an LSB, because CAL_AVG = 0 averages nothing and the back end resolves half an LSB.
 
 Two block benches print figures that no locked row names, so `signoff run` does not run them. They
-were run with `signoff sim` at every corner on commit e89c94a, the design of the CI run: backend
+were run with `signoff sim` at every corner on commit e89c94a; neither bench holds a block changed
+since (they hold gates, stage15 and flash3): backend
 (cell 5 driving cell 6 and the flash at fourteen known residues) read 0 wrong points at tt, ss and ff
 in 8.2 CPU-minutes for the three, and vcm_gates put every plain VCM reset at 11.0 ns or less at ss,
 1.71 V and 0 C (1.3 ns or less at tt).
@@ -93,57 +94,66 @@ each of eight transitions there).
 
 `make trim CORNER=ss` calibrates the trim bench's core (C2 of stage 1 1% large and C5 1% small, all
 four units on both sides), writes the sixteen codes to a trim file with its CRC, reads it back, and
-converts the ramp on the same core without and with the codes on TRIM. It fails unless the jumps
-at C2 and C5 exceed 0.64 LSB before trim and every boundary's jump is within it after. The jumps
-are read from the corrected values at the raw resolution of half an LSB. Its one run printed the
-jumps below.
+converts a ramp on the same core without and with the codes on TRIM. It fails unless the jumps at
+C2 and C5 exceed 0.64 LSB before trim and every boundary's jump is within it after. Its ramp takes
+three points on each side of every stage-1 threshold, 25 mV or more from it and a sixth of an LSB
+apart (36 points), and each jump is read from the corrected values at the raw resolution of half
+an LSB, with one slope over all points and an offset for each subrange; on an ideal converter this
+reads every jump within 0.0015 LSB (tests/test_trim_jumps.py), where three points a subrange left
+up to 0.49 LSB. The calibration and the untrimmed ramp run at the same time.
+
+Its run (`make trim CORNER=ss` at commit e1f7e0f, the design and settings of the CI run) wrote the
+codes +1.5 LSB for C2 and -1.5 LSB for C5 and 0 for every other capacitor (the netlist's values are
++1.25 and -1.25 LSB at ss), read the record back through its CRC, and passed its check:
 
 | comparator | capacitor | jump before trim (LSB) | jump after trim (LSB) |
 |---|---|---|---|
-| 1 | C1 | +0.69 | +0.69 |
-| 2 | C2 (+1%) | -0.82 | +0.68 |
+| 1 | C1 | +0.23 | +0.23 |
+| 2 | C2 (+1%) | -0.98 | +0.52 |
 | 3 | C3 | +0.18 | +0.18 |
-| 4 | C4 | +0.35 | +0.35 |
+| 4 | C4 | +0.18 | +0.18 |
 | 5 | C5 (-1%) | +1.52 | +0.02 |
-| 6 | C6 | +0.36 | +0.36 |
+| 6 | C6 | +0.23 | +0.23 |
 
-That run (`make trim CORNER=ss` at commit 52d4adc, the design of the CI run, 78.8 CPU-minutes for
-its three whole-converter runs) wrote the codes +1.5 LSB for C2 and -1.5 LSB for C5 and 0 for every
-other capacitor, read the record back through its CRC, and failed its own check. The skew of C5 was
-trimmed from 1.52 to 0.02 LSB, but C2 went from -0.82 to +0.68 LSB and the untrimmed C1 boundary
-read 0.69 LSB, both past the 0.64 LSB limit. The four boundaries without skew read 0.18 to 0.69 LSB
-although their codes are 0. With three ramp points a subrange and half-LSB raw resolution an ideal
-converter already reads up to 0.49 LSB at C1 and C6 (tests/test_trim_jumps.py), and a calibration
-with CAL_AVG = 0 gives codes in half-LSB steps (+1.5 against +1.25 LSB here), so the check cannot
-yet tell a 0.64 LSB jump from its own error. The item stays open in signoff/pending
-(trim-applied-codes).
+Every boundary also carries about +0.2 LSB that no capacitor code trims (C3 and C4, with codes of 0,
+read +0.18). The codes come in half-LSB steps, because CAL_AVG = 0 averages nothing, so C2's code
+of +1.5 against its +1.25 leaves +0.52 LSB, within the 0.64 LSB limit. The untrimmed ramp read
+1.20 LSB from its best-fit line and the trimmed one 0.88 LSB. The run took 97.7 CPU-minutes
+(71.7 minutes of wall time; the calibration 27.3, the untrimmed ramp 35.4 with the CI run sharing
+the machine, the trimmed ramp 33.3 alone).
 
 ## 4. Run cost
 
 Every transient deck runs with `.options klu`, `set xtrtol=7` and a 5 ns largest step, and the
-whole-converter decks with reltol 1e-3. The table below is a benchmark record of the CI run (eight
-runs at once on 8 cores, so each figure includes the cost of a shared machine), not a timed test.
+whole-converter decks with reltol 1e-3 and the default charge tolerance. The table below is a
+benchmark record of the CI run, not a timed test. Each figure is the CPU time of the run's ngspice
+process, read from /proc every 10 s during the run; the CI run shared the machine (8 cores) with up
+to eight of its own runs and, for its first 30 minutes, with the two runs of a make trim, so each
+figure includes the cost of a shared machine.
 
-| bench | runs | sum of the runs' times in the CI run | separately timed run (CPU) |
+| bench | runs | CPU time of the runs in the CI run | separately timed runs (CPU) |
 |---|---|---|---|
-| ramp | tt, ss, ff | 85.0 min (28.3 a run) | 26.7 min at tt, eight runs sharing the machine |
-| trim | tt, ss, ff | 86.5 min (28.8 a run) | 27.6 min a corner, mean of three |
-| settle1 | 3 corners at 0 and 85 C | 33.9 min (5.7 a run) | |
-| comparator | 30 samples at tt | 3.3 min | 3.8 min |
-| ota1_loop, ota2_loop, ota3_loop | 9, 3 and 3 | 2.3, 0.8 and 0.9 min | |
-| faults | cascode slip at 6 points, racing controls | 0.7 min | |
-| whole CI (.ci/run) | | 37.6 min wall | 205.4 min of CPU (204.2 user, 1.2 system) |
+| ramp | tt, ss, ff | 71.8 min (24.0, 26.2 and 21.7) | 21.6 min at tt, eight runs sharing the machine |
+| trim | tt, ss, ff | 75.2 min (25.0, 27.2 and 23.0) | 22.7 min at tt, eight runs sharing the machine |
+| settle1 | 3 corners at 0 and 85 C | 34.8 min (5.5 to 6.1 a run) | 5.3 min a run at tt, four runs sharing |
+| comparator | 30 samples at tt | under 10 s a sample, below the poll's step | 3.8 min in an earlier run |
+| ota1_loop, ota2_loop, ota3_loop | 9, 3 and 3 | 10 s to 12 s a run | |
+| faults | cascode slip at 6 points, racing controls | 32.8 s of wall time (signoff's report) | |
+| whole CI (.ci/run) | | 35.2 min wall | 192.4 min of CPU (191.0 user, 1.2 system) |
 
-The CI run's times are wall times of each run, with up to eight benches at once on 8 cores and
-nothing else running, so each is close to the run's CPU time. The total
-CPU time was measured over the whole of .ci/run (/usr/bin/time), and the separately timed runs by
-/usr/bin/time around `signoff sim`.
+The total CPU time was measured over the whole of .ci/run (/usr/bin/time), and the separately timed
+runs by /usr/bin/time around `signoff sim` (typical ramp and trim of commit d25346e, the same
+design and settings as the CI run).
 
-A whole-converter run costs about 27 CPU-minutes with eight runs sharing the machine, more than
-twice the 12 CPU-minutes of the plan, so `make test` exceeds its 180 CPU-minutes (205 in the CI run)
-and would not finish within two hours on a 2-core machine. The attempts to cut it
-(solver settings, a shorter lead-in, reltol 3e-3 and 2e-3, the last two refused by the
-code-for-code check) are recorded in doc/failures.rst, and the item stays open in signoff/pending.
+A whole-converter run costs 22 to 27 CPU-minutes on a shared machine, about twice the 12
+CPU-minutes of the plan, so `make test` exceeds its 180 CPU-minutes (192 in the CI run); on a
+2-core machine it would need a little over 96 minutes if both cores stayed busy throughout. Six
+attempts to cut the run are recorded in doc/failures.rst: the solver settings, a shorter lead-in
+and a shorter tail were adopted; reltol 3e-3 and 2e-3 were refused by the code-for-code check, and
+so were chgtol 1e-13 and device bypass, which halved the run (11.1 and 12.0 CPU-minutes for the
+typical ramp and trim, with the same trim codes and raw words and 2 of 21 ramp codes one step off)
+but turned a stage-2 decision 116 mV from its threshold in make trim's ramp at ss. The item stays
+open in signoff/pending.
 
 ## 5. Running it
 
