@@ -135,8 +135,8 @@ figure includes the cost of a shared machine.
 |---|---|---|---|
 | ramp | tt, ss, ff | 71.8 min (24.0, 26.2 and 21.7) | 21.6 min at tt, eight runs sharing the machine |
 | trim | tt, ss, ff | 75.2 min (25.0, 27.2 and 23.0) | 22.7 min at tt, eight runs sharing the machine |
-| settle1 | 3 corners at 0 and 85 C | 34.8 min (5.5 to 6.1 a run) | 5.3 min a run at tt, four runs sharing |
-| comparator | 30 samples at tt | under 10 s a sample, below the poll's step | 3.8 min in an earlier run |
+| settle1 | 3 corners at 0 and 85 C | 34.8 min (5.5 to 6.1 a run) | 5.3 min a run at tt (commit 27d4ead, whose settle1 circuit and deck are those of the CI run), four runs sharing |
+| comparator | 30 samples at tt | under 10 s a sample, below the poll's step | not timed separately on this design |
 | ota1_loop, ota2_loop, ota3_loop | 9, 3 and 3 | 10 s to 12 s a run | |
 | faults | cascode slip at 6 points, racing controls | 32.8 s of wall time (signoff's report) | |
 | whole CI (.ci/run) | | 35.2 min wall | 192.4 min of CPU (191.0 user, 1.2 system) |
