@@ -189,7 +189,9 @@ whole-converter runs were made cheaper.
        feedback, whose refresh capacitors stayed on the outputs until PH2 fell, stored it: the
        output common mode sat 20 mV high through every amplifying phase (0.918 against 0.898 V),
        and the typical ramp's start-up figure failed its 20 mV window at the end of the record.
-       A make trim run at ss on that design read errors of 10 LSB at points of the upper half.
+       A make trim run at ss on that design, with chgtol 1e-13 and bypass (section 3, attempt
+       5), read errors of about 10 LSB at points of the upper half; no run separated the two
+       causes.
      - The stage-2 input pair is W=2 L=0.5 (kick 19 mV differential and 25 mV common mode; the
        W=1 L=0.35 pair of the cells read 6 and 10 mV but would take the offset to about 22 mV
        sigma), and the stage-1 refresh capacitors leave the outputs as PH2E falls (mdac1 and
