@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -130,7 +131,8 @@ def run(env, text, name="converter"):
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    failed = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal"))]
+    failed = [line for line in log.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "unable to open" in line.lower()]
     if result.returncode != 0 or failed or "simulation interrupted" in log.lower():
         sys.exit(f"ngspice failed ({failed[:1]}), see {folder / name}.log")
     return folder
@@ -147,11 +149,15 @@ def levels(replace=None):
     return [replace.get(name, str(ROOT / "analog" / f"{name}.sp")) for name in LEVELS]
 
 
-def vvp():
+def vvp(env):
+    """The logic's compiled image, copied into the run folder; the deck names it
+    relative to that folder, since ngspice lowercases the path in sim_args and
+    a project under a path with capitals would run with no logic."""
     path = ROOT / "build" / "logic" / "waspcal_cosim.vvp"
     if not path.exists():
         sys.exit(f"{path} is not built (make logic-build)")
-    return str(path)
+    shutil.copyfile(path, Path(env["SIGNOFF_DIR"]) / path.name)
+    return path.name
 
 
 def read_logic_log(path):

@@ -60,7 +60,7 @@ def main():
     cycles = FIRST + count + converter.LATENCY
     stop = converter.RAMP + (cycles - 1) * converter.PERIOD + converter.PERIOD / 2 + 50e-9
     text = converter.deck(env, f"waspcal ramp at {env['SIGNOFF_CORNER']}", converter.levels(replace),
-                          points, None, 0, trim_bits, stop, converter.vvp(), converter.reset_probes())
+                          points, None, 0, trim_bits, stop, converter.vvp(env), converter.reset_probes())
     folder = converter.run(env, text)
 
     log = converter.read_logic_log(folder / "logic.log")

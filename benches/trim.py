@@ -74,7 +74,7 @@ def main():
     stop = converter.RAMP + (FIRST + CAL_CYCLES) * converter.PERIOD
     deck = converter.deck(env, f"waspcal trim at {env['SIGNOFF_CORNER']}",
                           converter.levels({"mdac1": str(core)}), [], (rise, rise + 2 * converter.PERIOD),
-                          CAL_AVG, [0] * 128, stop, converter.vvp())
+                          CAL_AVG, [0] * 128, stop, converter.vvp(env))
     converter.run(env, deck)
     log = converter.read_logic_log(folder / "logic.log")
     if len(log["cals"]) != 1:

@@ -198,6 +198,15 @@ whole-converter runs were made cheaper.
        stage1 gain the PH2E and PH2EB ports). The seven-cycle decks then read the output common
        mode at 0.898 V at tt and 0.897 V at ff, as before the change, and the stage outputs within
        0.13 mV of the old design's at every sampling instant after start-up in stages 1 and 2.
+   * - ramp and trim benches
+     - A CI run of commit 98bfa22 in a fresh clone under a temporary folder whose name has capitals
+       gave no figure from either bench: ngspice lowercases the path in d_cosim's sim_args, so
+       Icarus could not open the logic's image, each deck ran to its end with no logic, and only
+       the missing logic log stopped the bench.
+     - The bench copies the image into its run folder and names it there, and a deck whose log
+       says that a file could not be opened fails at once. A short deck built by the bench's own
+       code under /tmp/CapsCheck/Run then ran with the logic (its log written). The whole CI was
+       not run again after the fix.
    * - make trim at ss
      - Its one run (README.md, section 3) trimmed C5 from 1.52 to 0.02 LSB but left C2 at +0.68
        and the untrimmed C1 boundary at 0.69 LSB, past its 0.64 LSB limit. The boundaries
