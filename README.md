@@ -64,6 +64,12 @@ reset test with no unknown output, the phase-aware control timing and the guard 
 included), and pytest passes 306 of 306 tests of waspcal/ and the benches. Both planted faults (the
 stage-1 OTA cascode slip and the racing stage-2 controls) were caught.
 
+A second CI run, of commit 98bfa22 in a fresh clone under a temporary folder whose name has
+capitals, failed: ngspice lowercases the logic image's path, so the ramp and trim decks ran without
+the logic and gave no figure (SIGNOFF FAIL, 210 CPU-minutes). Commit 2d96f80 runs the image from
+each run folder and fails a deck that cannot open a file (doc/failures.rst, section 2); the whole
+CI has not been run again since.
+
 The benches also print figures that no locked row judges, listed below from the same CI run.
 
 | figure | bench | tt | ss | ff |
