@@ -70,7 +70,7 @@ the logic and gave no figure (SIGNOFF FAIL, 210 CPU-minutes). Commit 2d96f80 run
 each run folder and fails a deck that cannot open a file (doc/failures.rst, section 2); the whole
 CI has not been run again since.
 
-The benches also print figures that no locked row judges, listed below from the same CI run.
+The benches also print figures that no locked row judges, listed below from the CI run of e1f7e0f.
 
 | figure | bench | tt | ss | ff |
 |---|---|---|---|---|
