@@ -40,24 +40,24 @@ XBF7  F7 PH2 PH2B FS7 FSB7 VDD VSS inlatch
 * stage-1 output, which leaves its loop on that edge and moved by 90 mV within
 * 0.7 ns: an input of -582 mV read above the -375 mV threshold.
 * Latching inside the stage-1 amplifying phase puts their kick into stage 1's
-* loop, so the input pair is W=2 L=0.5: in the typical seven-cycle ramp deck
-* the kick on the stage-1 output read 19 mV differential and 25 mV common mode
-* against 46 and 59 mV with the W=4 L=0.6 pair of stage 1. Its offset, scaled
-* from the stage-1 comparator's 8.6 mV sigma by the root of the gate areas, is
-* about 13 mV sigma, 40 mV at three sigma, inside the 75 mV redundancy.
-* Once the top plates open, the stage-1 output carries little capacitance, and
-* the common-mode kick of six comparators turning on shifts the signal pair
-* against the stiff ladder taps, which moves the outer thresholds. The 250 fF
-* reservoirs keep that kick small and stay inside the stage-1 load budget.
+* loop. For this pair the offset sigma times the root of the kick stays near
+* 56 (mV to the 3/2): W=2 L=0.5 gave 15.4 mV sigma (30 samples, tt) and a
+* 14 mV kick at ss, L=2 gave 7.9 mV and 49 mV. L=1 gives 10.7 mV at tt and
+* 9.7 mV at ss, inside the specification's 12 mV, and the reservoirs take
+* its kick from 26 mV to 12.7 mV at ss, inside the 15 mV of the decision
+* budget, at the cost of stage-1 settling (0.033% at ss and 85 C against
+* 0.1%). The common-mode kick of six comparators turning on shifts the signal
+* pair against the stiff ladder taps, which moves the outer thresholds by
+* about 1.4 mV a mV of input common mode; the reservoirs hold it to 26 mV.
 XCK PH2E CKL VDD VSS inv wn=2 wp=4   $ six W=4 tails, about 40 fF: an edge of 0.1 ns
-XKRP INP VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XKRN INN VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XCMP1 INP INN T3 T13 CKL R0 QB1 VDD VSS strongarm wi=2 li=0.5   $ W=2 L=0.5 pair: kick and offset together least, see above
-XCMP2 INP INN T5 T11 CKL R1 QB2 VDD VSS strongarm wi=2 li=0.5
-XCMP3 INP INN T7 T9 CKL R2 QB3 VDD VSS strongarm wi=2 li=0.5
-XCMP4 INP INN T9 T7 CKL R3 QB4 VDD VSS strongarm wi=2 li=0.5
-XCMP5 INP INN T11 T5 CKL R4 QB5 VDD VSS strongarm wi=2 li=0.5
-XCMP6 INP INN T13 T3 CKL R5 QB6 VDD VSS strongarm wi=2 li=0.5
+XKRP INP VSS sky130_fd_pr__cap_mim_m3_1 W=21 L=21   $ 895 fF: kick 12.7 mV at ss
+XKRN INN VSS sky130_fd_pr__cap_mim_m3_1 W=21 L=21
+XCMP1 INP INN T3 T13 CKL R0 QB1 VDD VSS strongarm wi=2 li=1   $ L=1: offset inside 12 mV, kick held by the reservoirs
+XCMP2 INP INN T5 T11 CKL R1 QB2 VDD VSS strongarm wi=2 li=1
+XCMP3 INP INN T7 T9 CKL R2 QB3 VDD VSS strongarm wi=2 li=1
+XCMP4 INP INN T9 T7 CKL R3 QB4 VDD VSS strongarm wi=2 li=1
+XCMP5 INP INN T11 T5 CKL R4 QB5 VDD VSS strongarm wi=2 li=1
+XCMP6 INP INN T13 T3 CKL R5 QB6 VDD VSS strongarm wi=2 li=1
 
 *==============================================================================
 * Capacitor array (20 fF units, W = L = 3.01 um)
