@@ -225,7 +225,7 @@ echo "largest terminal voltage: $&stress V, $stressed"
 *------------------------------------------------------------------------------
 * Current from each input source in the 20 ns from PH starting to fall. A path
 * from IN to a rail shows as a peak and a charge above the switch's own
-* channel charge (XM1 alone puts about 45 fC into IN).
+* channel charge (XM1 alone puts 40 to 50 fC into IN).
 let current = 0
 let charge = 0
 let i = 0
