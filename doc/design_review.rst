@@ -154,20 +154,24 @@ Each finding is listed with its failing case, its severity, the fix and its cove
    * - R14
      - Aperture skew and comparator kickback take 28 and 32 mV of the 75 mV stage-1 redundancy.
      - major
-     - In part: the stage-2 comparators now latch as PH2E falls, after stage 2's top plates open
-       and before stage 1 leaves its loop (they raced it on the PH2 edge), with a W=2 L=0.5 pair
-       that cut the kick on the stage-1 output from 46 to 19 mV differential in a seven-cycle
-       typical deck, and the stage-1 refresh capacitors leave the outputs before that kick. The
-       skew and kickback figures at ss, the stage-2 comparator offset and the budget are still
-       to come with the block limits.
-     - the typical deck's waves (doc/failures.rst, section 2); the ss figures are listed in
-       signoff/pending.
+     - The stage-2 comparators latch as PH2E falls, after stage 2's top plates open and before
+       stage 1 leaves its loop, with a W=2 L=1 pair and 895 fF reservoirs on the stage-1 outputs.
+       At ss the decision bench reads a skew of 4.57 ns (18.3 mV at 4 V/us) from the array's
+       sampling instant to the stage-1 comparators' latch, and a kick of 12.7 mV differential on
+       the stage-1 output. The README sets every term against the budget of each stage.
+     - aperture_skew and kickback rows (decision bench, ss); comparator2_offset row; the model's
+       sndr row, once built.
    * - R15
      - The bootstrap discharge cascode sees up to VIN + VDD, and the switch briefly ties IN to
        VSS at turn-off.
      - major
-     - Still to come with the block limits.
-     - listed in signoff/pending.
+     - The bottom plate reaches IN through a transmission gate that opens before the bottom
+       plate is grounded, and each step of the switch waits in logic on the one before. The gate
+       is precharged from VDD and discharges into the bottom plate, so no device sees VIN + VDD.
+       The worst terminal voltage is 1.948 V at ff (2.125 V before) and the charge drawn from IN
+       at turn-off 49 fC (186 fC before).
+     - bootstrap_stress row (bootstrap_track, 1.98 V at every corner, 0 and 85 C); the input
+       current and charge at turn-off are printed; clock_gap row (clkgen_gap).
    * - R16
      - The logic bench reads every control at one instant and requires the racing edges, and its
        stuck-low CRC case checks the bench's own CRC function.
@@ -239,8 +243,15 @@ Each finding is listed with its failing case, its severity, the fix and its cove
      - The decision-error budget took 5 ns of skew and 15 mV of kickback against 6.9 ns and
        32 mV measured.
      - major
-     - Still to come with the block limits.
-     - listed in signoff/pending.
+     - Each term is measured at ss and held by a row of the project's configuration (skew 5 ns,
+       kickback 15 mV, stage-2 comparator offset 12 mV sigma, residue offset 15 mV at three
+       sigma). The residue offset reads 72 mV at three sigma (OTA offset 2.48 mV sigma over the
+       0.103 feedback factor) and stays open in signoff/pending, and so does the stage-2
+       comparator's 15.5 mV sigma at ff. A residue offset moves stage 2's whole input, so it
+       narrows the stage-1 output range (a quarter of it, 18 mV, at the stage-1 input) rather
+       than stage 2's redundancy.
+     - aperture_skew, kickback, residue_offset and comparator2_offset rows; decision budget table
+       in README.md.
    * - P3
      - One RC rule for every VCM gate admits loop switches that fail the margins.
      - major
@@ -256,6 +267,7 @@ Each finding is listed with its failing case, its severity, the fix and its cove
    * - P5
      - A terminal-to-terminal rule on the bootstrap cannot be met gate to body.
      - major
-     - The 1.98 V limit holds gate to source, gate to drain and drain to source. The bootstrap
-       bench's stress figure is still to come with the block limits.
-     - listed in signoff/pending.
+     - The 1.98 V limit holds gate to source, gate to drain and drain to source of every device
+       of three switches (a full-scale sine, and 0.6 V and 1.2 V inputs with their plates reset
+       across the range) over the whole run. Gate to body is left out.
+     - bootstrap_stress row.

@@ -525,3 +525,52 @@ stage-1 output, 0.1 mV at the input or 0.085 LSB, so a point within that distanc
 move by a step and no other can. The trim run, whose values sit mid-code by design, moved none.
 On these two runs alone the options would have passed, but the ramp of make trim at ss then
 turned a decision 116 mV from its threshold (section 3, attempt 5), and the options were refused.
+
+5. Block limits
+===============
+
+The notes below were met while each block was taken to its limits at the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block or run
+     - Cause
+     - Fix
+   * - bootstrap
+     - At every turn-on the gate's charge from the boost capacitor pulled the floating bottom
+       plate 0.2 V below VSS, which put 2.08 to 2.13 V across the select pull-up at ff (2.00 V and
+       more at every corner). At turn-off the discharge path drew 123 to 186 fC from IN, a brief
+       connection of IN to VSS.
+     - The bottom plate reaches IN through a transmission gate, each step of the switch waits in
+       logic on the one before (break before make), the gate is precharged from VDD, and it
+       discharges into the bottom plate. The bench reads 1.948 V at worst (ff, 85 C) and 39 to
+       49 fC drawn at turn-off, the main switch's own channel charge.
+   * - bootstrap sequencer
+     - In a first version of the sequencer an inner PMOS node sat at 1.97 V through the off
+       phase, pumped past VDD by its inputs' edges.
+     - In each stack the input that switches last sits next to the output.
+   * - stage2 comparators
+     - The decision bench put the kick of the W=2 L=0.5 pair at 14.1 mV at ss, within its 15 mV
+       budget, but its offset read 15.4 mV sigma at tt (30 samples) against the specification's
+       12 mV. Longer pairs trade one for the other at a near-constant sigma times root kick:
+       L=1 read 10.7 mV and 26.4 mV, L=2 7.9 mV and 49.3 mV (250 fF reservoirs, kick at ss).
+     - An L=1 pair with 895 fF reservoirs (588 fF left 16.7 mV): 12.7 mV of kick at ss, and
+       10.5, 11.0 and 15.5 mV sigma at ss, tt and ff. The ff figure is open in signoff/pending.
+       The reservoirs load stage 1, whose settle1 figure at ss and 85 C went from 0.0019% to
+       0.033% in the bench of the time.
+   * - stage2 comparator threshold
+     - At its outermost threshold (+375 mV) the stage-2 comparator moves by about 1.4 mV a mV of
+       input common mode: at ss it read +40 mV at 0.86 V and -30 mV at 0.92 V, and 22 of 60 runs
+       fell outside the search window. Those common modes were the lowest and highest the stage-1
+       output reached while its comparators kicked it, not its level at the latch.
+     - The comparator2 bench takes the common modes at the latch, 0.898 V at ss in the decision
+       bench, within 0.89 and 0.91 V, where the mean offsets are +10 and -17 mV.
+   * - stage1 residue offset
+     - The stage-1 OTA offset reads 2.37, 2.48 and 2.34 mV sigma at tt, ss and ff (30 samples),
+       and the hold-phase feedback factor of 0.103 carries it to the residue as 72 mV at three
+       sigma at ss, against the 15 mV that the plan's budget gives it.
+     - None yet (signoff/pending). A bigger input pair cannot reach 15 mV in any area that stage
+       1 can drive. Storing the offset on the top plates in the sampling phase would, but it
+       changes the stage-1 architecture.
