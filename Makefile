@@ -3,11 +3,14 @@
 # ------------------------------------------------------------------------------
 CONFIG  := signoff/waspcal.toml
 CORNER  ?= ss
+CROSSED_CORNERS := ss_hot,ff_low,ss_lowrc,ff_highrc
+CROSSED_BENCHES := ota1_loop ota2_loop ota3_loop comparator comparator2 vcm_gates backend \
+                   bootstrap_track clkgen_gap settle1 residue_offset
 PYTHON  ?= python3
 VVP     := build/logic/waspcal_cosim.vvp
 RTL     := $(wildcard rtl/*.sv)
 
-.PHONY: all logic-build typ corners trim test pytest signoff mc core model inl logic clean
+.PHONY: all logic-build typ corners mc crossed trim test pytest signoff core model inl logic clean
 
 all: logic-build
 
@@ -31,6 +34,12 @@ corners: logic-build
 	signoff sim $(CONFIG) ramp --corner ss
 	signoff sim $(CONFIG) ramp --corner ff
 
+mc: logic-build
+	signoff sim benches/mc.toml ramp --corner tt
+
+crossed:
+	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 5
+
 trim: logic-build
 	$(PYTHON) benches/trim_flow.py $(CORNER)
 
@@ -46,7 +55,7 @@ test: logic-build
 # ------------------------------------------------------------------------------
 # Parts not built yet
 # ------------------------------------------------------------------------------
-mc core model inl logic:
+core model inl logic:
 	@echo "make $@: not built yet, see signoff/pending"
 	@exit 1
 
