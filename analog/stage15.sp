@@ -23,6 +23,38 @@ XCMPL INP INN T6 T10 CKL RL RLB VDD VSS strongarm wi=1 li=0.35   $ small pair: o
 XCMPH INP INN T10 T6 CKL RH RHB VDD VSS strongarm wi=1 li=0.35
 
 *==============================================================================
+* Capacitor array and switches
+*==============================================================================
+XARR INP INN TOPP TOPN CSP CSN OUTP OUTN RL RH PHS PHSB PHSE PHSEB PHA PHAB
++ VRP VRN VCM VDD VSS stage15_array
+
+*==============================================================================
+* Amplifier
+*==============================================================================
+XOTA TOPN TOPP OUTP OUTN CMC VBN VBP VCN VCP VSN VSP VDD VSS ota_fc scale=0.25
+XCMFB OUTP OUTN VCM VBCM CMC PHS PHSB PHA PHAB VDD VSS cmfb_sc
+
+*==============================================================================
+* Common-mode preset
+*==============================================================================
+* While the logic is in reset, CMC is tied to VBCM in each output-reset phase,
+* so the sense capacitors start at VCM - VBCM and the output common mode starts
+* at VCM instead of settling over several cycles.
+XBRST RSTN RSTNB RST VDD VSS inbuf
+XPR1 RST PHS PREB VDD VSS nand2
+XPR2 PREB PRE VDD VSS inv
+XPRE CMC VBCM PRE VSS nsw wn=0.42   $ CMC and VBCM sit near 0.7 V
+.ends stage15
+
+*------------------------------------------------------------------------------
+* Capacitor array, switches and their drivers
+*------------------------------------------------------------------------------
+* The loop benches close the amplifier's hold-phase loop through this block.
+* CSP and CSN are ports so that a bench can hold their DC level.
+.subckt stage15_array INP INN TOPP TOPN CSP CSN OUTP OUTN RL RH
++ PHS PHSB PHSE PHSEB PHA PHAB VRP VRN VCM VDD VSS
+
+*==============================================================================
 * Capacitors (25 fF units, W = L = 3.39 um)
 *==============================================================================
 XCS0P TOPP CSP sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
@@ -51,8 +83,8 @@ XSCSP INP CSP PHS PHSB VDD VSS tgate wn=0.5 wp=1
 XSCSN INN CSN PHS PHSB VDD VSS tgate wn=0.5 wp=1
 XSCFP INP CFP PHS PHSB VDD VSS tgate wn=0.5 wp=1
 XSCFN INN CFN PHS PHSB VDD VSS tgate wn=0.5 wp=1
-XFLP CFP OUTP PHA PHAB VDD VSS tgate wn=1 wp=2
-XFLN CFN OUTN PHA PHAB VDD VSS tgate wn=1 wp=2
+XFLP CFP OUTP PHA PHAB VDD VSS tgate wn=12 wp=24   $ in the loop: R x C of 0.64 ns or less at ss from 0.6 to 1.2 V (vcm_gates)
+XFLN CFN OUTN PHA PHAB VDD VSS tgate wn=12 wp=24
 XTPP TOPP VCM PHSE PHSEB VDD VSS tgate wn=2 wp=4   $ RC of 15 ns or less at ss, 1.71 V, 0 C (vcm_gates bench)
 XTPN TOPN VCM PHSE PHSEB VDD VSS tgate wn=2 wp=4
 XRSP OUTP VCM PHS PHSB VDD VSS tgate wn=2 wp=4
@@ -71,26 +103,10 @@ XG9 NAND OR MIDX VDD VSS nand2
 XG10 PHAB MIDX MID VDD VSS nor2
 XG11 MID MIDB VDD VSS inv
 
-XUP CSP VRP UPPB VDD psw wp=1
+XUP CSP VRP UPPB VDD psw wp=2   $ in the loop: R x C of 0.64 ns or less at ss (vcm_gates)
 XDP CSP VRN DNP VSS nsw wn=0.5
 XUN CSN VRN UPN VSS nsw wn=0.5
-XDN CSN VRP DNNB VDD psw wp=1
-XMID CSP CSN MID MIDB VDD VSS tgate wn=0.5 wp=1
+XDN CSN VRP DNNB VDD psw wp=2
+XMID CSP CSN MID MIDB VDD VSS tgate wn=6 wp=12   $ in the loop: R x C of 0.64 ns or less at ss (vcm_gates)
 
-*==============================================================================
-* Amplifier
-*==============================================================================
-XOTA TOPN TOPP OUTP OUTN CMC VBN VBP VCN VCP VSN VSP VDD VSS ota_fc scale=0.25
-XCMFB OUTP OUTN VCM VBCM CMC PHS PHSB PHA PHAB VDD VSS cmfb_sc
-
-*==============================================================================
-* Common-mode preset
-*==============================================================================
-* While the logic is in reset, CMC is tied to VBCM in each output-reset phase,
-* so the sense capacitors start at VCM - VBCM and the output common mode starts
-* at VCM instead of settling over several cycles.
-XBRST RSTN RSTNB RST VDD VSS inbuf
-XPR1 RST PHS PREB VDD VSS nand2
-XPR2 PREB PRE VDD VSS inv
-XPRE CMC VBCM PRE VSS nsw wn=0.42   $ CMC and VBCM sit near 0.7 V
-.ends stage15
+.ends stage15_array

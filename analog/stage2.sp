@@ -60,6 +60,39 @@ XCMP5 INP INN T11 T5 CKL R4 QB5 VDD VSS strongarm wi=2 li=0.5
 XCMP6 INP INN T13 T3 CKL R5 QB6 VDD VSS strongarm wi=2 li=0.5
 
 *==============================================================================
+* Capacitor array and switches
+*==============================================================================
+XARR INP INN TOPP TOPN SBP SBN OUTP OUTN CAL CALB INJP INJN
++ FS0 FS1 FS2 FS3 FS4 FS5 FS6 FS7 R0 R1 R2 R3 R4 R5
++ PH1 PH1B PH2 PH2B PH2E PH2EB VRP VRN VCM VDD VSS stage2_array
+
+*==============================================================================
+* Amplifier
+*==============================================================================
+XOTA TOPN TOPP OUTP OUTN CMC VBN VBP VCN VCP VSN VSP VDD VSS ota_fc scale=0.5
+XCMFB OUTP OUTN VCM VBCM CMC PH2 PH2B PH1 PH1B VDD VSS cmfb_sc
+
+*==============================================================================
+* Common-mode preset
+*==============================================================================
+* While the logic is in reset, CMC is tied to VBCM in each output-reset phase,
+* so the sense capacitors start at VCM - VBCM and the output common mode starts
+* at VCM instead of settling over several cycles.
+XPR1 RST PH2 PREB VDD VSS nand2
+XPR2 PREB PRE VDD VSS inv
+XPRE CMC VBCM PRE VSS nsw wn=0.42   $ CMC and VBCM sit near 0.7 V
+.ends stage2
+
+*------------------------------------------------------------------------------
+* Capacitor array, switches and their drivers
+*------------------------------------------------------------------------------
+* The loop benches close the amplifier's hold-phase loop through this block.
+* SBP and SBN are ports so that a bench can hold their DC level.
+.subckt stage2_array INP INN TOPP TOPN SBP SBN OUTP OUTN CAL CALB INJP INJN
++ FS0 FS1 FS2 FS3 FS4 FS5 FS6 FS7 R0 R1 R2 R3 R4 R5
++ PH1 PH1B PH2 PH2B PH2E PH2EB VRP VRN VCM VDD VSS
+
+*==============================================================================
 * Capacitor array (20 fF units, W = L = 3.01 um)
 *==============================================================================
 *--- P side ---
@@ -174,8 +207,8 @@ XSI2 SAMP SAMPB VDD VSS inv wn=0.84 wp=1.68
 XSINP INP SBP SAMP SAMPB VDD VSS tgate wn=2 wp=4
 XSINN INN SBN SAMP SAMPB VDD VSS tgate wn=2 wp=4
 XSH1 PH1B CALB SHORT VDD VSS nand2
-XSH2 SHORT SHORTB VDD VSS inv
-XSHORT SBP SBN SHORT SHORTB VDD VSS tgate wn=2 wp=4
+XSH2 SHORT SHORTB VDD VSS inv wn=1 wp=2   $ drives the p48 gate of XSHORT
+XSHORT SBP SBN SHORT SHORTB VDD VSS tgate wn=24 wp=48   $ in the loop: R x C of 0.64 ns or less at ss (vcm_gates)
 
 *==============================================================================
 * Assistant capacitor
@@ -250,7 +283,7 @@ XU7N DAC7N VRN U7 VSS nsw wn=0.5
 XD7N DAC7N VRP DB7 VDD psw wp=1
 
 *==============================================================================
-* Top-plate and output reset, amplifier
+* Top-plate and output reset
 *==============================================================================
 * VCM gates sized at ss, 1.71 V and 0 C for an RC of 15 ns or less: n1/p2
 * measured 92 kohm there, n2/p4 41 kohm and n8/p16 7.0 kohm (vcm_gates bench).
@@ -258,16 +291,4 @@ XTPP TOPP VCM PH2E PH2EB VDD VSS tgate wn=8 wp=16   $ 0.8 pF top plate
 XTPN TOPN VCM PH2E PH2EB VDD VSS tgate wn=8 wp=16
 XRSP OUTP VCM PH2 PH2B VDD VSS tgate wn=4 wp=8   $ 0.2 pF output with cell 3 amplifying
 XRSN OUTN VCM PH2 PH2B VDD VSS tgate wn=4 wp=8
-XOTA TOPN TOPP OUTP OUTN CMC VBN VBP VCN VCP VSN VSP VDD VSS ota_fc scale=0.5
-XCMFB OUTP OUTN VCM VBCM CMC PH2 PH2B PH1 PH1B VDD VSS cmfb_sc
-
-*==============================================================================
-* Common-mode preset
-*==============================================================================
-* While the logic is in reset, CMC is tied to VBCM in each output-reset phase,
-* so the sense capacitors start at VCM - VBCM and the output common mode starts
-* at VCM instead of settling over several cycles.
-XPR1 RST PH2 PREB VDD VSS nand2
-XPR2 PREB PRE VDD VSS inv
-XPRE CMC VBCM PRE VSS nsw wn=0.42   $ CMC and VBCM sit near 0.7 V
-.ends stage2
+.ends stage2_array
