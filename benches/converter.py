@@ -103,7 +103,9 @@ ALOGIC [dclk drst dcal da3 da2 da1 da0 {vector("dt", 128)} {vector("dr", 27)}]
 ABOUT [{vector("dk", 22)}] [{vector("ka", 22)}] toanalog
 {chr(10).join(f"RK{index} ka{index} k{index} 1k" for index in range(22))}
 
-.options klu method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6
+* Device bypass skips the idle comparators' and switches' loads; the typical
+* ramp and trim runs kept every code with it (doc/failures.rst, section 3).
+.options klu method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 bypass=1
 .control
 save {saved}
 tran 0.2n {stop:.4e} 0 5n
