@@ -30,9 +30,7 @@ typ: logic-build
 	signoff sim $(CONFIG) ramp --corner tt
 
 corners: logic-build
-	signoff sim $(CONFIG) ramp --corner tt
-	signoff sim $(CONFIG) ramp --corner ss
-	signoff sim $(CONFIG) ramp --corner ff
+	signoff sim $(CONFIG) ramp --corner tt,ss,ff
 
 mc: logic-build
 	signoff sim benches/mc.toml ramp --corner tt
