@@ -224,7 +224,7 @@ whole-converter runs were made cheaper.
 
 A whole-converter run is held to 12 CPU-minutes by the plan. The attempts below were made in turn,
 each on a typical ramp or trim run, and the run cost stays above it (signoff/pending, run-cost).
-Attempts 1, 2 and 6 were adopted; 3, 4 and 5 were refused by the code-for-code check.
+Attempts 1, 2, 6 and 7 were adopted; 3, 4 and 5 were refused by the code-for-code check.
 
 .. list-table::
    :header-rows: 1
@@ -281,6 +281,22 @@ Attempts 1, 2 and 6 were adopted; 3, 4 and 5 were refused by the code-for-code c
      - The ramp stops 50 ns after the clock falls in the cycle where the last code line is
        written, instead of two cycles later (29.6 cycles, was 31).
      - The same codes; about 4% of the run. Adopted.
+   * - 7. Device bypass alone
+     - On commit 19a3281 (the sequenced bootstrap switch and the L=1 stage-2 comparators), the
+       typical ramp deck with bypass against the same deck with the defaults; then the trim run
+       at tt and make trim's untrimmed ramp at ss (36 points beside the stage-1 thresholds,
+       skewed core), each with and without bypass, code for code (section 4).
+     - 20.3 against 27.3 CPU-minutes for the typical ramp, 19.5 against 25.2 for the trim run
+       and 29.2 against 37.9 for make trim's ramp at ss, with up to nine runs sharing the
+       machine. The typical ramp kept all 21 codes (3 raw words moved by one flash decision,
+       half an LSB, with the same code), and the trim run kept every cal conversion's raw word
+       and value and all 16 codes. Make trim's ramp at ss moved 2 of 36 codes by one LSB, at
+       -0.25 and +0.25 V, 25 mV past the thresholds of the skewed units, and its start-up
+       figure from 4 to 2 cycles. Its stage-1 residue differed by up to 0.76 mV between the two
+       runs, about what reltol 1e-3 allows on a 0.9 V node, so a point within 0.16 LSB of a
+       raw step can move by one and no other; the start-up figure samples the common modes at
+       one instant a cycle, where the cells' common modes cross their 20 mV window within a
+       cycle of each other. Adopted for the whole-converter decks.
 
 Before attempt 5, reltol 1e-3 leaves a tolerance near 0.9 mV on nodes at 0.9 V, close to one LSB, and the
 comparator decisions and the stage-1 residue need all of it. A profile of the typical ramp deck cut
@@ -525,6 +541,164 @@ stage-1 output, 0.1 mV at the input or 0.085 LSB, so a point within that distanc
 move by a step and no other can. The trim run, whose values sit mid-code by design, moved none.
 On these two runs alone the options would have passed, but the ramp of make trim at ss then
 turned a decision 116 mV from its threshold (section 3, attempt 5), and the options were refused.
+
+Attempt 7 (section 3) was checked on commit 19a3281. The typical ramp kept its 21 codes and the
+trim run at tt every raw word, value and code. Make trim's untrimmed ramp at ss, where the charge
+tolerance of attempt 5 had turned a decision, read the codes below with the defaults and with
+bypass, eight or nine runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Input (V)
+     - Code, defaults
+     - Code, bypass
+     - Raw words equal
+   * - -0.400391
+     - 171
+     - 171
+     - no
+   * - -0.400195
+     - 171
+     - 171
+     - no
+   * - -0.400000
+     - 171
+     - 171
+     - no
+   * - -0.350000
+     - 214
+     - 214
+     - no
+   * - -0.349805
+     - 214
+     - 214
+     - yes
+   * - -0.349609
+     - 214
+     - 214
+     - yes
+   * - -0.250391
+     - 299
+     - 299
+     - no
+   * - -0.250195
+     - 299
+     - 299
+     - yes
+   * - -0.250000
+     - 299
+     - 300
+     - no
+   * - -0.200000
+     - 341
+     - 341
+     - no
+   * - -0.199805
+     - 341
+     - 341
+     - no
+   * - -0.199609
+     - 341
+     - 341
+     - no
+   * - -0.100391
+     - 426
+     - 426
+     - no
+   * - -0.100195
+     - 426
+     - 426
+     - yes
+   * - -0.100000
+     - 426
+     - 426
+     - yes
+   * - -0.050000
+     - 469
+     - 469
+     - yes
+   * - -0.049805
+     - 469
+     - 469
+     - yes
+   * - -0.049609
+     - 469
+     - 469
+     - yes
+   * - +0.049609
+     - 554
+     - 554
+     - yes
+   * - +0.049805
+     - 554
+     - 554
+     - yes
+   * - +0.050000
+     - 554
+     - 554
+     - yes
+   * - +0.100000
+     - 597
+     - 597
+     - no
+   * - +0.100195
+     - 597
+     - 597
+     - no
+   * - +0.100391
+     - 598
+     - 598
+     - yes
+   * - +0.199609
+     - 682
+     - 682
+     - yes
+   * - +0.199805
+     - 682
+     - 682
+     - yes
+   * - +0.200000
+     - 682
+     - 682
+     - yes
+   * - +0.250000
+     - 727
+     - 726
+     - no
+   * - +0.250195
+     - 727
+     - 727
+     - no
+   * - +0.250391
+     - 727
+     - 727
+     - no
+   * - +0.349609
+     - 812
+     - 812
+     - no
+   * - +0.349805
+     - 812
+     - 812
+     - yes
+   * - +0.350000
+     - 812
+     - 812
+     - yes
+   * - +0.400000
+     - 855
+     - 855
+     - no
+   * - +0.400195
+     - 855
+     - 855
+     - no
+   * - +0.400391
+     - 855
+     - 855
+     - no
 
 5. Block limits
 ===============
