@@ -134,10 +134,13 @@ Each finding is listed with its failing case, its severity, the fix and its cove
      - settle1 steps while the output common mode is still settling, and reads its settled value
        in the next cycle.
      - major
-     - Still to come with the block limits: the step after the common mode has settled, with
-       both values read in one long PH2.
-     - settling row, met at every corner and temperature in the CI run of e1f7e0f (0.0022% at worst) with
-       the bench as it stands; the bench's rework is listed in signoff/pending (review-R11).
+     - settle1 holds RSTN low for two cycles so that the common-mode preset acts, and steps two
+       cycles after its release, in the cycle of the converter's first conversion. The residue
+       is read 180 ns after PH2 rises at the stages and at the end of a 1.5 us PH2 of the same
+       cycle. The bench prints the output common-mode error at the step and its change over the
+       last cycle (1.34 mV at most).
+     - settling row, met at tt, ss and ff at 0 and 85 C (0.0327% at worst, ss and 85 C, with the
+       895 fF stage-2 reservoirs, commit 793c467).
    * - R12
      - ota2_loop and ota3_loop omit the flip and short switches that sit in their loops.
      - major

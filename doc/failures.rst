@@ -748,3 +748,11 @@ The notes below were met while each block was taken to its limits at the corners
      - None yet (signoff/pending). A bigger input pair cannot reach 15 mV in any area that stage
        1 can drive. Storing the offset on the top plates in the sampling phase would, but it
        changes the stage-1 architecture.
+   * - settle1 bench
+     - The bench tied RSTN high, so the common-mode preset never acted. It stepped in the fifth
+       cycle while the output common mode was still settling, and read the settled value in the
+       next cycle, so the 0.95 mV that the residue moved between the two cycles counted as
+       settling error (0.1115% at ss and 0 C in the first cut).
+     - RSTN is held low for two cycles, the step comes two cycles after its release, and both
+       values are read in one 1.5 us PH2 (0.0025% at worst with the 250 fF reservoirs of the
+       time, commit e521e21).

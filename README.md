@@ -96,6 +96,36 @@ thresholds half a step up, the flash's step edges fall a quarter LSB either side
 transition, so no offset on the value can move one onto its place (the Icarus logic bench holds
 each of eight transitions there).
 
+### 2.1 Decision budget
+
+The redundancy of stages 1 and 2 is plus or minus 75 mV at each stage's input, and the plan spends
+60 mV of it on each stage at ss. The terms below were measured at ss with `signoff sim`: the
+comparator offsets from 30 mismatch samples (the stage-1 comparator on commit 80504fa, the stage-2
+comparator at its outermost threshold at input common modes of 0.89 and 0.91 V on commit 80504fa),
+the skew and the kick from the decision bench on commit 19a3281, the settling from settle1 at ss
+and 85 C on commit 793c467, and the residue offset from the
+stage-1 OTA's offset in its DC loop (30 samples, commit 80504fa) over the hold-phase feedback
+factor of 0.103.
+
+| term at ss (mV) | stage 1 budget | stage 1 measured | stage 2 budget | stage 2 measured |
+|---|---|---|---|---|
+| comparator offset, three sigma | 24 | 24.6 (8.19 sigma) | 24 | 31.4 (10.46 sigma) |
+| aperture skew at 4 V/us | 20 (5 ns) | 18.3 (4.57 ns) | | |
+| kickback | 15 | 0.5 (on the ladder taps) | 15 | 12.7 (on the stage-1 output) |
+| stage-1 residue offset, three sigma | | | 15 | 72 |
+| settling of the stage-1 residue | | | 5 | 0.4 |
+| sum | 60 | 43.4 | 60 | 44.5 without the residue offset, 116.5 with it |
+
+The skew runs from the array's sampling instant (the top plates opening on PH1E, less the array's
+2.56 ns lag behind the source) to the comparators' latch (PH1B rising, less the input pins' lag). The
+stage-1 comparators read the input pins, which a 50 ohm source drives, so their kick is read on the
+ladder taps that they share. The stage-2 comparator's offset sigma is 11.0 mV at tt and 15.5 mV at
+ff (open in signoff/pending), and its outermost threshold moves by about 1.4 mV for each mV of
+input common mode; the stage-1 output sits at 0.898 V when they latch. The stage-1 residue offset
+is far over its budget (signoff/pending). It moves the whole stage-2 input, so it takes nothing
+from stage 2's redundancy; it takes its own size from the stage-1 output range instead, 18 mV at
+three sigma at the stage-1 input, which with the 43.4 mV above leaves 13.6 mV of the 75 mV.
+
 ## 3. Calibration and trim
 
 `make trim CORNER=ss` calibrates the trim bench's core (C2 of stage 1 1% large and C5 1% small, all
