@@ -122,8 +122,10 @@ XNETB INNB INPB OUTPB OUTNB CMCB VBNB VBPB VCNB VCPB VSNB VSPB VDD hold_network
 * latches spares the operating point a search through the metastable one
 .nodeset v(xneta.lrl)=0 v(xneta.lrh)=0 v(xnetb.lrl)=0 v(xnetb.lrh)=0
 
-
+* Each operating point goes straight to gmin stepping. The first Newton pass
+* never converges on this deck and only adds its 100 iterations.
 .options noopiter
+
 .control
 set num_threads=1
 save outpao outnao outpa outna inpa inna i(vtpa) i(vtna) gnpo gnno gppo gpno gnpb gnnb gppb gpnb i(vbnp) i(vbnn) i(vbpp) i(vbpn)
@@ -139,8 +141,8 @@ let misses = 0
 set levels = ( 0 0.3 -0.3 )
 set codes = ( 3 6 0 )
 
-* each pair of runs excites a loop-A probe (sign -1 differential, +1 common mode, 0 none)
-* and a booster probe of loop B
+* each pair of runs excites a loop-A probe (sign -1 differential, +1 common
+* mode, 0 none) and a booster probe of loop B
 set signs = ( -1 1 0 0 )
 set boosters = ( np nn pp pn )
 
