@@ -80,6 +80,7 @@ XL16 LT LB sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01
 RLT LT VCM 200
 CCMP OUT 0 120f   $ six comparator inputs, estimate
 XKR OUT 0 sky130_fd_pr__cap_mim_m3_1 W=21 L=21   $ stage-2 kick reservoir
+CSH OUT 0 38f   $ stage-2 short switch junctions, estimate at ss
 CWIR OUT 0 310f   $ wiring and array bottom plates, estimate
 .ends hold_side
 
