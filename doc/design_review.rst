@@ -144,10 +144,14 @@ Each finding is listed with its failing case, its severity, the fix and its cove
    * - R12
      - ota2_loop and ota3_loop omit the flip and short switches that sit in their loops.
      - major
-     - Still to come with the block limits (loop benches built from the stages' own switches,
-       loop gates sized for 0.64 ns).
-     - ota2_phase_margin and ota3_phase_margin rows; the loop benches' rework is listed in
-       signoff/pending (review-R12).
+     - The array, switches and drivers of stage 2 and of the 1.5-bit cell are subcircuits that
+       the stages and the loop benches share. Each loop closes through them in the hold phase,
+       with the next cell sampling as load, at outputs of 0 and plus or minus 0.6 V with the
+       code or decision that reaches each. Stage-2 short n24/p48; cell flip n12/p24, Cs short
+       n6/p12, reference switches p2.
+     - ota2 and ota3 phase-margin rows at tt, ss and ff (81.4 and 81.5 deg at ss on commit
+       896dfd3; the cell's main loop read 66.2 deg at ss with the old switches); the loop-switch
+       figures of vcm_gates.
    * - R13
      - Nothing presets CMC, so the output common mode starts 612 mV high and halves each cycle.
      - minor
@@ -258,9 +262,10 @@ Each finding is listed with its failing case, its severity, the fix and its cove
    * - P3
      - One RC rule for every VCM gate admits loop switches that fail the margins.
      - major
-     - Plain resets are sized to 15 ns (vcm_gates). The loop switches (0.64 ns) and the stage-1
-       top plate within the skew budget are still to come with the block limits.
-     - vcm_gates bench; the loop switches are listed in signoff/pending (review-R12).
+     - Plain resets are sized to 15 ns and every switch inside a hold-phase loop to 0.64 ns at
+       ss (vcm_gates: 0.635 ns at most, the stage-2 sub-DAC switch). The stage-1 top plate is
+       held by the skew budget (4.57 ns at ss, aperture_skew row).
+     - vcm_gates at every corner; ota2 and ota3 phase-margin rows; aperture_skew row.
    * - P4
      - The three solver settings alone give 3.7 times at best, short of 12 CPU-minutes a run.
      - major

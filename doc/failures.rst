@@ -756,3 +756,19 @@ The notes below were met while each block was taken to its limits at the corners
      - RSTN is held low for two cycles, the step comes two cycles after its release, and both
        values are read in one 1.5 us PH2 (0.0025% at worst with the 250 fF reservoirs of the
        time, commit e521e21).
+   * - stage15 loop switches
+     - The flip switch (n1/p2, 91.9 kohm) and the Cs short (n0.5/p1, 197 kohm) gave an R x C of
+       6.0 and 6.5 ns at ss, and the reference switches (p1) 0.82 ns. With the loop closed through
+       them the cell's main loop margin fell to 66.2 deg at ss.
+     - n12/p24, n6/p12 and p2, giving 0.52, 0.44 and 0.60 ns and 89.9 deg.
+   * - stage2 short switch
+     - The short (n2/p4) gave 8.8 ns at ss, and its zero lifted the loop's crossing from 14.7 to
+       24.4 MHz.
+     - n24/p48 with an n1/p2 driver, 0.58 ns.
+   * - backend at ss
+     - With the resized loop switches (commit 896dfd3) the backend bench read 2 wrong points of
+       14 at ss (0 at tt and ff, 0 at ss with the old sizes): one 0.53 ns time step jumped over
+       cell 5's latch edge, so its comparator resolved the wrong way. The same deck read 0 wrong
+       at reltol 1e-4, and 1 wrong with a 1 ns largest step.
+     - None yet (signoff/pending). The whole-converter decks share the setting.
+
