@@ -126,6 +126,30 @@ is far over its budget (signoff/pending). It moves the whole stage-2 input, so i
 from stage 2's redundancy; it takes its own size from the stage-1 output range instead, 18 mV at
 three sigma at the stage-1 input, which with the 43.4 mV above leaves 13.6 mV of the 75 mV.
 
+### 2.2 Corners and mismatch
+
+`make corners` and `make mc` repeat the ramp outside CI. Both were run on commit 6bd8b0d (the design
+and settings of section 2), each run sharing the machine with eight others.
+
+| run | max error (LSB) | subranges | start-up (cycles) | power (mW) |
+|---|---|---|---|---|
+| make corners, tt | 0.61 | 7 | 2 | 1.02 |
+| make corners, ss | 0.54 | 7 | 4 | 0.94 |
+| make corners, ff | 0.60 | 7 | 2 | 1.16 |
+| make mc, tt, seed 1 | 7.65 | 7 | 3 | |
+| make mc, tt, seed 2 | 3.27 | 7 | 3 | |
+| make mc, tt, seed 3 | 0.64 | 7 | 2 | |
+| make mc, tt, seed 4 | 0.56 | 7 | 3 | |
+| make mc, tt, seed 5 | no figure | | | |
+
+Seeds 1 and 2 miss the function row's 1.5 LSB, and seed 5 gave no figure. At seeds 1 and 2 every
+code below the top sits 11.9 to 13.3 LSB and 6.0 to 7.6 LSB above the ideal transfer, so the
+ramp's top point clips at 1023 and falls off the best-fit line. That offset is the stage-1 residue
+offset of section 2.1 referred to the input (5 LSB sigma). At seed 5
+the output common mode of cell 5 sits 55 mV below VCM in every amplifying phase, outside the
+bench's 20 mV start-up window, so the bench stopped. Both are open in signoff/pending. The three
+corner runs took 62.5 CPU-minutes and the five seeds 109.7.
+
 ## 3. Calibration and trim
 
 `make trim CORNER=ss` calibrates the trim bench's core (C2 of stage 1 1% large and C5 1% small, all
