@@ -214,10 +214,10 @@ Each finding is listed with its failing case, its severity, the fix and its cove
      - A whole-converter run costs about 50 CPU-minutes against 12 planned.
      - major
      - KLU, xtrtol 7 and a 5 ns largest step in every transient deck, the common-mode preset for
-       a shorter lead-in, a shorter ramp tail, and a looser tolerance only after a code-for-code
-       check (reltol 3e-3 and 2e-3, and chgtol 1e-13 with bypass, were refused). A run still costs
-       22 to 27 CPU-minutes on a shared machine.
-     - each bench's CPU time and the whole CI's total in README.md; the budget is open in
+       a shorter lead-in, a shorter ramp tail, and device bypass after a code-for-code check
+       (reltol 3e-3 and 2e-3, and chgtol 1e-13, were refused). A run still costs 17 to 20
+       CPU-minutes on a shared machine, and make test 173 CPU-minutes (CI run of 3aae32c).
+     - each bench's CPU time and the whole CI's total in README.md; the per-run budget is open in
        signoff/pending (run-cost).
    * - R21
      - The typical ramp misses by 1.13 LSB, at the two subranges next to the outer ones.
