@@ -72,6 +72,10 @@ included), and pytest passes 310 of 310 tests of waspcal/ and the benches. Both 
 stage-1 OTA cascode slip and the racing stage-2 controls) were caught. The CI run ended with exit 0
 and SIGNOFF OPEN, every failed item standing on signoff/pending.
 
+The common-mode preset, which ties each stage's CMFB control to its bias level while RST_N is low,
+took the start-up figure from 6 cycles at every corner (the first cut's CI run, recorded on commit
+5ae0c4d) to 2, 4 and 2 cycles at tt, ss and ff.
+
 The stage-1 codes of the trim bench came out further from their netlist values than in the CI run
 of e1f7e0f (0.22, 0.25 and 0.19 LSB): C5 read -1.0 at tt and ss, and at ff C5 read -0.5 and C4, C6
 and C7 +0.5 LSB, where 0 was due. Between the two runs the stage-2 comparators, the bootstrap
