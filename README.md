@@ -50,7 +50,7 @@ project's own, with limits from the plan's budgets.
 | ota2_phase_margin, ota2_cm_phase_margin (deg) | 60, 45 min | 80.2, 85.8 | 81.4, 84.0 | 78.7, 84.2 | met |
 | ota3_phase_margin, ota3_cm_phase_margin (deg) | 60, 45 min | 80.2, 88.2 | 81.5, 90.1 | 78.7, 86.4 | met |
 | settling, stage-1 residue 180 ns after a full-scale step (% of FS) | 0.1 max | 0.0077 (85 C) | 0.041 (85 C) | 0.0036 (0 C) | met |
-| comparator_offset, sigma of 30 samples (mV) | 12 max | 8.59 | | | met |
+| comparator_offset, sigma of 30 samples (mV) | 12 max | 8.59 | (8.19) | (10.5) | met |
 | error_codes, stage-1 codes against the netlist's capacitors (LSB) | 1 max | 0.28 | 0.25 | 0.81 | met |
 | function_typical, ramp error from the best-fit line (LSB) | 1 max | 0.61 | | | met |
 | function (LSB) | 1.5 max | 0.61 | 0.54 | 0.60 | met |
@@ -71,6 +71,11 @@ reset test with no unknown output, the phase-aware control timing and the guard 
 included), and pytest passes 310 of 310 tests of waspcal/ and the benches. Both planted faults (the
 stage-1 OTA cascode slip and the racing stage-2 controls) were caught. The CI run ended with exit 0
 and SIGNOFF OPEN, every failed item standing on signoff/pending.
+
+The locked comparator row runs its 30 samples at tt only. The figures in brackets are the same 30
+samples at ss and ff, run with `signoff sim signoff/waspcal.toml comparator --corner ss --samples
+30` (and ff) on the comparator deck of commit 80504fa, whose stage-1 comparator is that of the CI
+run.
 
 The common-mode preset, which ties each stage's CMFB control to its bias level while RST_N is low,
 took the start-up figure from 6 cycles at every corner (the first cut's CI run, recorded on commit
