@@ -771,4 +771,18 @@ The notes below were met while each block was taken to its limits at the corners
        cell 5's latch edge, so its comparator resolved the wrong way. The same deck read 0 wrong
        at reltol 1e-4, and 1 wrong with a 1 ns largest step.
      - None yet (signoff/pending). The whole-converter decks share the setting.
+   * - make mc, seeds 1 and 2
+     - The typical ramp under mismatch read 7.65 and 3.27 LSB (commit 6bd8b0d). Every code below
+       the top sat 11.9 to 13.3 and 6.0 to 7.6 LSB above the ideal transfer, so the top point
+       clipped at 1023 and fell off the best-fit line. The offset is the stage-1 residue offset
+       referred to the input (5 LSB sigma).
+     - None yet (signoff/pending, mc-offset); it follows the residue offset above.
+   * - make mc, seed 5
+     - The output common mode of cell 5 sat 55 mV below VCM in every amplifying phase, outside
+       the ramp bench's 20 mV start-up window, so the bench gave no figure.
+     - None yet (signoff/pending, mc-cell-common-mode).
+   * - backend at ff, 1.89 V, 85 C, high res and cap
+     - The crossed-corner run (commit 3aae32c) read 5 of 14 points wrong, where the locked ff
+       corner (low res and cap) reads 0.
+     - None yet; the cause is not found (signoff/pending, crossed-backend-ff-highrc).
 
