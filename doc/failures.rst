@@ -785,4 +785,14 @@ The notes below were met while each block was taken to its limits at the corners
      - The crossed-corner run (commit 3aae32c) read 5 of 14 points wrong, where the locked ff
        corner (low res and cap) reads 0.
      - None yet; the cause is not found (signoff/pending, crossed-backend-ff-highrc).
+   * - trim codes
+     - In the CI run of 3aae32c the trim bench read 0.28, 0.25 and 0.81 LSB at tt, ss and ff
+       (0.22, 0.25 and 0.19 in the CI run of e1f7e0f, and 0.22 at tt on 19a3281, which already
+       had the stage-2 comparators and the bootstrap switch of 3aae32c). At ff C5 read -0.5 LSB
+       against -1.31, and C4, C6 and C7 +0.5 against 0. Two trim runs at ff on 3aae32c, one with
+       the stage-2 short and one with the cell's flip and Cs short back at their old sizes, both
+       read 0.69 LSB with codes again scattered by half an LSB, so neither group of loop switches
+       alone is the cause. With CAL_AVG = 0 every code is one conversion's difference at
+       half-LSB resolution, so a shift of a quarter LSB in a residue moves a code by half an LSB.
+     - Not found yet. The row is still met (0.81 against 1 LSB).
 

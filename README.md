@@ -84,8 +84,10 @@ took the start-up figure from 6 cycles at every corner (the first cut's CI run, 
 The stage-1 codes of the trim bench came out further from their netlist values than in the CI run
 of e1f7e0f (0.22, 0.25 and 0.19 LSB): C5 read -1.0 at tt and ss, and at ff C5 read -0.5 and C4, C6
 and C7 +0.5 LSB, where 0 was due. Between the two runs the stage-2 comparators, the bootstrap
-switch and the loop switches of stage 2 and the cells changed, and device bypass was taken; no run
-has yet separated their shares (doc/failures.rst, section 5).
+switch and the loop switches of stage 2 and the cells changed, and device bypass was taken. The
+trim run at tt on commit 19a3281, which had the new comparators and bootstrap switch, still read
+0.22 LSB, and two runs at ff with either group of loop switches back at its old size read 0.69 LSB,
+so no single change is the cause yet (doc/failures.rst, section 5).
 
 The benches also print figures that no locked row judges, listed below from the CI run of 3aae32c.
 
