@@ -32,6 +32,12 @@ refresh leaves its outputs on that edge, before the stage-2 comparators kick the
 stage ties its CMFB control to its bias level in the output-reset phase, so the output common mode
 starts at VCM.
 
+The stage-1 input switches are bootstrapped. Each step of a switch waits in logic on the one
+before, so the bottom plate never meets IN and VSS at once and no device sees more than 1.98 V
+between any two of its gate, source and drain. The switches inside each hold-phase loop of stage 2
+and the cells are sized for an on-resistance times plate capacitance of 0.64 ns at ss, and the
+stage-2 comparators carry 895 fF reservoirs on the stage-1 outputs against their kick.
+
 ## 2. Results
 
 Every figure below comes from the schematic (transistor-level SPICE subcircuits with estimated wire
