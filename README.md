@@ -128,9 +128,9 @@ The redundancy of stages 1 and 2 is plus or minus 75 mV at each stage's input, a
 comparator offsets from 30 mismatch samples (the stage-1 comparator on commit 80504fa, the stage-2
 comparator at its outermost threshold at input common modes of 0.89 and 0.91 V on commit 80504fa),
 the skew and the kick from the decision bench on commit 19a3281, the settling from settle1 at ss
-and 85 C on commit 793c467, and the residue offset from the
-stage-1 OTA's offset in its DC loop (30 samples, commit 80504fa) over the hold-phase feedback
-factor of 0.103.
+and 85 C on commit 793c467, and the residue offset from the stage-1 OTA's offset in its DC loop
+(30 samples, commit 80504fa) over the hold-phase feedback factor of 0.103. The CI run of 3aae32c
+read the same skew, kick and stage-2 comparator offset within 0.1 mV.
 
 | term at ss (mV) | stage 1 budget | stage 1 measured | stage 2 budget | stage 2 measured |
 |---|---|---|---|---|
