@@ -236,8 +236,21 @@ of +1.5 against its +1.25 leaves +0.52 LSB, within the 0.64 LSB limit. The untri
 (71.7 minutes of wall time; the calibration 27.3, the untrimmed ramp 35.4 with the CI run sharing
 the machine, the trimmed ramp 33.3 alone).
 
-make trim has not been run again on the design of the CI run of 3aae32c, whose trim codes moved
-(section 2).
+On the design of the CI run of 3aae32c (`make trim CORNER=ss` at commit d61965d, whose circuits and
+benches are those of 3aae32c), the calibration wrote +1.0 LSB for C2 and -1.0 LSB for C5 and 0 for
+every other capacitor, and the check passed:
+
+| comparator | capacitor | jump before trim (LSB) | jump after trim (LSB) |
+|---|---|---|---|
+| 1 | C1 | +0.38 | +0.38 |
+| 2 | C2 (+1%) | -1.22 | -0.22 |
+| 3 | C3 | +0.03 | +0.03 |
+| 4 | C4 | +0.03 | +0.03 |
+| 5 | C5 (-1%) | +1.37 | +0.37 |
+| 6 | C6 | +0.13 | +0.13 |
+
+The untrimmed ramp read 1.33 LSB from its best-fit line and the trimmed one 0.83 LSB. The run took
+70.6 CPU-minutes (51.8 minutes of wall time, mostly alone on the machine).
 
 ## 4. Run cost
 
