@@ -192,9 +192,9 @@ Each finding is listed with its failing case, its severity, the fix and its cove
      - major
      - make trim fails unless the jumps at C2 and C5 exceed the limit before trim and every
        boundary's jump is within it after.
-     - make trim, with its printed jumps in README.md; its run at ss of commit e1f7e0f passed
-       (C2 and C5 at -0.98 and +1.52 LSB before trim, every boundary at +0.52 LSB or less
-       after).
+     - make trim, with its printed jumps in README.md; its runs at ss of commits e1f7e0f and
+       d61965d passed (on d61965d C2 and C5 at -1.22 and +1.37 LSB before trim, every boundary at
+       +0.38 LSB or less after).
    * - R18
      - A stage-2 fault reads as a uniform stage-1 error.
      - minor
