@@ -45,7 +45,7 @@ and bottom-plate loads). Nothing is drawn or extracted yet, and the real-number 
 yet. The run named is `signoff run signoff/waspcal.toml` in `make test` on a fresh clone of commit
 3aae32c with an empty HOME ("CI run"), at the corners tt (1.80 V, 27 C), ss (1.71 V, 0 C, high res
 and cap) and ff (1.89 V, 85 C, low res and cap), with the loop and settling rows also at 0 and
-85 C. The table gives each row's worst figure at each corner. The rows below the line are the
+85 C. The table gives each row's worst figure at each corner. The last six rows are the
 project's own, with limits from the plan's budgets.
 
 | row | limit | tt | ss | ff | status |
