@@ -278,8 +278,14 @@ shared the machine (8 cores) with up to eight of its own runs and three runs of 
 The total CPU time was measured over the whole of .ci/run (/usr/bin/time), and the separately timed
 runs by /usr/bin/time around `signoff sim` or from /proc.
 
-`make test` now costs 173 CPU-minutes, within its 180, so on a 2-core machine it needs about 87
-minutes if both cores stay busy. A whole-converter run still costs 17 to 20 CPU-minutes on a shared
+A last CI run, of commit bc014a4 (a comment changed since 3aae32c) in a fresh clone under a
+temporary folder with an empty HOME, mostly alone on the machine, read every figure of section 2
+unchanged and ended with exit 0 and SIGNOFF OPEN in 24.4 minutes of wall time and 160.4
+CPU-minutes (159.2 user, 1.2 system); its whole-converter runs took 18.4, 18.6 and 16.4
+CPU-minutes (ramp at tt, ss and ff) and 18.8, 19.1 and 17.4 (trim), read from /proc.
+
+`make test` now costs 160 to 173 CPU-minutes, within its 180, so on a 2-core machine it needs
+about 80 to 87 minutes if both cores stay busy. A whole-converter run still costs 17 to 20 CPU-minutes on a shared
 machine against the plan's 12 (signoff/pending, run-cost). Seven attempts to cut it are recorded in
 doc/failures.rst: the solver settings, a shorter lead-in, a shorter tail and device bypass were
 adopted; reltol 3e-3 and 2e-3 were refused by the code-for-code check, and so was chgtol 1e-13,
