@@ -62,7 +62,10 @@ XS6 o5p o5n o6p o6n t6 t10 r6l r6h ph2 ph2b ph2e ph2eb ph1 ph1b
 + vrp vrn vcm vbn vbp vcn vcp vsn vsp vbcm rstn vdd 0 stage15
 XS7 o6p o6n t1 t3 t5 t7 t9 t11 t13 t15 f0 f1 f2 f3 f4 f5 f6 ph1e vdd 0 flash3
 
-.options klu method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6
+* The latch clocks come through the clock generator's RC delays and make no
+* breakpoint, so at reltol 1e-3 one step of 0.2 to 0.3 ns can cross a 0.12 ns
+* latch edge and land a decision near its threshold on the wrong side.
+.options klu method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6
 .control
 set num_threads=1
 set xtrtol=7

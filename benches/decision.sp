@@ -66,7 +66,8 @@ XS2 o1p o1n o2p o2n t3 t5 t7 t9 t11 t13
 
 * stage 2's own sampling array and reservoirs load the stage-1 output; the
 * 1.5-bit cell after stage 2 is left out, because nothing here reads o2
-.options klu method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6
+* reltol 1e-4, so that no step crosses a latch edge whole (as in backend)
+.options klu method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6
 .control
 set num_threads=1
 save vdd o1p o1n inps inns inp inn ph1e ph1b ph2 xs2.ckl
