@@ -4,13 +4,13 @@
 CONFIG  := signoff/waspcal.toml
 CORNER  ?= ss
 CROSSED_CORNERS := ss_hot,ff_low,ss_lowrc,ff_highrc
-CROSSED_BENCHES := ota1_loop ota2_loop ota3_loop comparator comparator2 vcm_gates backend \
+CROSSED_BENCHES := ota1_loop ota2_loop ota3_loop comparator comparator2 vcm_gates backend backend_saves \
                    bootstrap_track clkgen_gap settle1 residue_offset
 PYTHON  ?= python3
 VVP     := build/logic/waspcal_cosim.vvp
 RTL     := $(wildcard rtl/*.sv)
 
-.PHONY: all logic-build typ corners mc crossed trim test pytest signoff core model inl logic clean
+.PHONY: all logic-build typ corners mc crossed trim timestep test pytest signoff core model inl logic clean
 
 all: logic-build
 
@@ -40,6 +40,9 @@ crossed:
 
 trim: logic-build
 	$(PYTHON) benches/trim_flow.py $(CORNER)
+
+timestep: logic-build
+	$(PYTHON) benches/timestep.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -41,9 +41,10 @@ def pwl(points):
     return " ".join(f"{time:.4e} {value:.6f}" for time, value in points)
 
 
-def deck(env, title, levels, stair, cal_pulse, cal_avg, trim_bits, stop, vvp, probes=()):
+def deck(env, title, levels, stair, cal_pulse, cal_avg, trim_bits, stop, vvp, probes=(),
+         solver="edge", breaks=()):
     """stair: list of (time, differential input); cal_pulse: (rise, fall) or None;
-    probes: more vectors to save and write."""
+    probes: more vectors to save and write; breaks: breakpoint times."""
     vdd = float(env["SIGNOFF_VDD"])
     start = RAMP
     include = "\n".join(f".include {path}" for path in levels)
@@ -102,10 +103,8 @@ ALOGIC [dclk drst dcal da3 da2 da1 da0 {vector("dt", 128)} {vector("dr", 27)}]
 + [{vector("dd", 10)} dvalid dbusy dscan dscanv {vector("dk", 22)}] logic
 ABOUT [{vector("dk", 22)}] [{vector("ka", 22)}] toanalog
 {chr(10).join(f"RK{index} ka{index} k{index} 1k" for index in range(22))}
-
-* Device bypass skips the idle comparators' and switches' loads; the typical
-* ramp and trim runs kept every code with it (doc/failures.rst, section 3).
-.options klu method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 bypass=1
+{breakpoint_source(breaks)}
+.options {SOLVERS[solver]}
 .control
 save {saved}
 tran 0.2n {stop:.4e} 0 5n
@@ -115,6 +114,177 @@ wrdata waves.txt {saved}
 .endc
 .end
 """
+
+
+# ------------------------------------------------------------------------------
+# Solver settings and edge control
+# ------------------------------------------------------------------------------
+# Device bypass skips the idle comparators' and switches' loads; the typical
+# ramp and trim runs kept every code with it (doc/failures.rst, section 3).
+# The reference settings are those that the edge-controlled decks are checked
+# against, code for code (make timestep).
+SOLVERS = {
+    "edge":      "klu method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 bypass=1",
+    "reference": "klu method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6",
+}
+
+# The comparator clocks come through the clock generator's RC delays and make
+# no breakpoint, so at reltol 1e-3 one step can carry a latch through reset,
+# integration and regeneration at once. A short run of the clock generator at
+# the corner finds each latch edge in the cycle, and the deck places
+# breakpoints every GRID within HALF_WINDOW of it. Each breakpoint cuts the
+# next step to a tenth of the gap, so no step inside a window exceeds 40 ps.
+GRID = 0.1e-9
+HALF_WINDOW = 0.3e-9
+MARGIN = 0.1e-9                 # least distance from a latch edge to its window's ends
+PHASE_LOAD = "0.25p"            # switch gates on each phase line, fitted to the converter at ff
+LATCH_CLOCKS = {                # converter node: latch clock of the clock run
+    "ph1b": "ph1b",             # stage 1
+    "xs2.ckl": "ck2",           # stage 2
+    "xs4.ckl": "ck4",           # cells 4 and 6
+    "xs6.ckl": "ck4",
+    "xs3.ckl": "ck3",           # cells 3 and 5
+    "xs5.ckl": "ck3",
+    "xs7.clk": "ck7",           # flash
+}
+
+
+def solver():
+    name = os.environ.get("WASPCAL_SOLVER", "edge")
+    if name not in SOLVERS:
+        raise MeasurementError(f"WASPCAL_SOLVER is {name}, not one of {' '.join(SOLVERS)}")
+    return name
+
+
+def clock_deck(env):
+    """The clock generator under the converter's phase and latch-clock loads,
+    with the converter's solver settings, three cycles after the supply ramp."""
+    vdd = float(env["SIGNOFF_VDD"])
+    base = RAMP + 2 * PERIOD
+    loads = "\n".join(f"CL{index} {phase} 0 {PHASE_LOAD}"
+                      for index, phase in enumerate(["ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "ph2e",
+                                                      "ph2eb"]))
+    measures = []
+    for node, edge in (("ph1b", "rise"), ("ck2", "rise"), ("ck4", "rise"), ("ck3", "rise"), ("ck7", "rise")):
+        measures += [f"meas tran t_{node} when v({node})={vdd / 2:.4f} {edge}=1 from={base:.4e}",
+                     f"let edge_{node} = t_{node} - {base:.4e}",
+                     f'echo "edge_{node} = $&edge_{node}"']
+    measures = "\n".join(measures)
+    return f"""* latch edges at {env['SIGNOFF_CORNER']}
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.include {ROOT / "analog" / "gates.sp"}
+
+VVDD vdd 0 PWL(0 0 {RAMP:.3e} {vdd})
+VCLK clks 0 PULSE(0 {vdd} {RAMP:.3e} 1n 1n 199n 400n)
+RCLK clks clk 50
+XCLK clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clkd vdd 0 clkgen
+{loads}
+
+* each comparator's clock load: its tail (W=4) and four reset PMOS (W=1)
+XN1 0 ph1b 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 m=6
+XP1 vdd ph1b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 m=6
+XI2 ph2e ck2 vdd 0 inv wn=2 wp=4
+XN2 0 ck2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 m=6
+XP2 vdd ck2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 m=6
+XI4 ph2e ck4 vdd 0 inv wn=1 wp=2
+XN4 0 ck4 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 m=2
+XP4 vdd ck4 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 m=2
+XI3 ph1e ck3 vdd 0 inv wn=1 wp=2
+XN3 0 ck3 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 m=2
+XP3 vdd ck3 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 m=2
+XI7 ph1e ck7 vdd 0 inv wn=2 wp=4
+XN7 0 ck7 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 m=7
+XP7 vdd ck7 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 m=7
+
+.options {SOLVERS["edge"]}
+.control
+tran 0.2n {base + PERIOD:.4e} 0 5n
+{measures}
+.endc
+.end
+"""
+
+
+def latch_edges(env):
+    """Offset of each latch clock's rising edge from the start of its cycle,
+    keyed by the clock run's node, from a short run of the clock generator."""
+    folder = run(env, clock_deck(env), name="edges")
+    log = (folder / "edges.log").read_text()
+    edges = {}
+    for node in sorted(set(LATCH_CLOCKS.values())):
+        match = re.search(rf"^edge_{node} = ([-0-9.eE+]+)$", log, re.M)
+        if not match:
+            sys.exit(f"the clock run found no {node} edge, see {folder / 'edges.log'}")
+        edges[node] = float(match.group(1))
+        if not 0 < edges[node] < PERIOD:
+            sys.exit(f"the clock run put the {node} edge {edges[node]:.3e} s into the cycle")
+    return edges
+
+
+def windows(edges):
+    """Windows (start, stop) within a cycle around the latch edges, merged
+    where they overlap."""
+    spans = sorted((edge - HALF_WINDOW, edge + HALF_WINDOW) for edge in edges.values())
+    merged = [list(spans[0])]
+    for low, high in spans[1:]:
+        if low <= merged[-1][1] + GRID:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    return [tuple(span) for span in merged]
+
+
+def breakpoints(spans, stop):
+    """Breakpoint times on the grid of each window, in every cycle before stop."""
+    times = []
+    for cycle in range(int((stop - RAMP) / PERIOD) + 1):
+        for low, high in spans:
+            count = int(round((high - low) / GRID))
+            times += [RAMP + cycle * PERIOD + low + step * GRID for step in range(count + 1)]
+    return [time for time in times if time < stop]
+
+
+def breakpoint_source(breaks):
+    """A source whose corners are the breakpoints, into a resistor; its
+    values alternate so that every corner is a change of slope."""
+    if not breaks:
+        return ""
+    points = [f"{time:.5e} {0.001 * (index % 2):g}" for index, time in enumerate(breaks)]
+    lines = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    return ("*--- edge control ---------------------------------------------------------------\n"
+            "VEDGE edge 0 PWL(" + "\n+ ".join(lines) + ")\nREDGE edge 0 1meg\n")
+
+
+def latch_probes():
+    return [f"xdut.{node}" for node in LATCH_CLOCKS]
+
+
+def edge_control(env, stop):
+    """The solver of this run, and the latch windows and breakpoints that the
+    edge-controlled solver needs (none for the reference)."""
+    name = solver()
+    if name != "edge":
+        return name, [], []
+    spans = windows(latch_edges(env))
+    return name, spans, breakpoints(spans, stop)
+
+
+def check_edges(waves, spans, vdd, start, stop):
+    """Every rising edge of every latch clock between start and stop must lie
+    inside a window, MARGIN or more from its ends."""
+    time = waves["time"]
+    for node in LATCH_CLOCKS:
+        name = f"xdut.{node}"
+        if name not in waves:
+            raise MeasurementError(f"waves lack {name}")
+        rising = transient.falling_edges(time, -waves[name], -vdd / 2, start, stop)
+        if len(rising) < int((stop - start) / PERIOD) - 1:
+            raise MeasurementError(f"{name} rose {len(rising)} times between {start:.3e} and {stop:.3e} s")
+        for instant in rising:
+            offset = (instant - RAMP) % PERIOD
+            if not any(low + MARGIN <= offset <= high - MARGIN for low, high in spans):
+                raise MeasurementError(f"{name} rose at {instant:.4e} s, outside its breakpoint window")
 
 
 # XSPICE devices drop trtol to 1 unless xtrtol restores it

@@ -59,8 +59,10 @@ def main():
     # FIRST + count - 1 + LATENCY; the run stops 50 ns later.
     cycles = FIRST + count + converter.LATENCY
     stop = converter.RAMP + (cycles - 1) * converter.PERIOD + converter.PERIOD / 2 + 50e-9
+    solver, spans, breaks = converter.edge_control(env, stop)
     text = converter.deck(env, f"waspcal ramp at {env['SIGNOFF_CORNER']}", converter.levels(replace),
-                          points, None, 0, trim_bits, stop, converter.vvp(env), converter.reset_probes())
+                          points, None, 0, trim_bits, stop, converter.vvp(env),
+                          converter.reset_probes() + converter.latch_probes(), solver, breaks)
     folder = converter.run(env, text)
 
     log = converter.read_logic_log(folder / "logic.log")
@@ -72,6 +74,8 @@ def main():
 
     vdd = float(env["SIGNOFF_VDD"])
     waves = transient.read_wrdata(folder / "waves.txt")
+    if spans:
+        converter.check_edges(waves, spans, vdd, converter.RAMP, stop)
     startup = converter.startup(waves, vdd)
     start = converter.RAMP + FIRST * converter.PERIOD
     power = converter.power(waves, vdd, start, start + count * converter.PERIOD)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import converter                        # noqa: E402
-from waspcal import capcodes, logiclog, pipeline     # noqa: E402
+from waspcal import capcodes, logiclog, pipeline, transient     # noqa: E402
 from waspcal.linearity import MeasurementError       # noqa: E402
 
 FIRST = 3                       # start-up cycles before CAL rises
@@ -72,10 +72,14 @@ def main():
 
     rise = converter.RAMP + FIRST * converter.PERIOD + 10e-9
     stop = converter.RAMP + (FIRST + CAL_CYCLES) * converter.PERIOD
+    solver, spans, breaks = converter.edge_control(env, stop)
     deck = converter.deck(env, f"waspcal trim at {env['SIGNOFF_CORNER']}",
                           converter.levels({"mdac1": str(core)}), [], (rise, rise + 2 * converter.PERIOD),
-                          CAL_AVG, [0] * 128, stop, converter.vvp(env))
+                          CAL_AVG, [0] * 128, stop, converter.vvp(env), converter.latch_probes(), solver, breaks)
     converter.run(env, deck)
+    if spans:
+        waves = transient.read_wrdata(folder / "waves.txt")
+        converter.check_edges(waves, spans, float(env["SIGNOFF_VDD"]), converter.RAMP, stop)
     log = converter.read_logic_log(folder / "logic.log")
     if len(log["cals"]) != 1:
         sys.exit(f"{len(log['cals'])} calibrations ended, one expected")

@@ -134,3 +134,116 @@ def test_missing_probe_fails():
     del table["xdut.xs4.topn"]
     with pytest.raises(MeasurementError):
         converter.reset_differences(table, VDD, CYCLES)
+
+
+# ------------------------------------------------------------------------------
+# Edge control
+# ------------------------------------------------------------------------------
+EDGES = {"ph1b": 205.3e-9, "ck2": 3.94e-9, "ck4": 3.91e-9, "ck3": 203.99e-9, "ck7": 204.03e-9}
+
+
+def test_windows_merge_overlapping_edges_in_either_order():
+    spans = converter.windows(EDGES)
+    backwards = converter.windows(dict(reversed(list(EDGES.items()))))
+    assert spans == backwards
+    assert len(spans) == 3
+    assert spans[0] == pytest.approx((3.91e-9 - converter.HALF_WINDOW, 3.94e-9 + converter.HALF_WINDOW))
+    assert spans[1] == pytest.approx((203.99e-9 - converter.HALF_WINDOW, 204.03e-9 + converter.HALF_WINDOW))
+    assert spans[2] == pytest.approx((205.3e-9 - converter.HALF_WINDOW, 205.3e-9 + converter.HALF_WINDOW))
+
+
+def test_windows_closer_than_a_grid_step_become_one():
+    spans = converter.windows({"a": 10e-9, "b": 10e-9 + 2 * converter.HALF_WINDOW + 0.5 * converter.GRID})
+    assert len(spans) == 1
+
+
+def test_breakpoints_lie_on_each_window_grid_in_every_cycle():
+    spans = [(3e-9, 3.6e-9), (203e-9, 203.6e-9)]
+    stop = converter.RAMP + 3 * converter.PERIOD
+    times = converter.breakpoints(spans, stop)
+    assert len(times) == 3 * 2 * 7
+    assert times == sorted(times)
+    assert times[0] == pytest.approx(converter.RAMP + 3e-9)
+    assert times[6] - times[5] == pytest.approx(converter.GRID)
+    assert times[-1] == pytest.approx(converter.RAMP + 2 * converter.PERIOD + 203.6e-9)
+    assert all(time < stop for time in times)
+
+
+def test_breakpoint_source_alternates_its_value():
+    text = converter.breakpoint_source([1e-9, 2e-9, 3e-9])
+    assert "VEDGE edge 0 PWL(1.00000e-09 0 2.00000e-09 0.001 3.00000e-09 0)" in text
+    assert converter.breakpoint_source([]) == ""
+
+
+def latch_waves(shift=0.0, drop=None):
+    time = np.arange(0, converter.RAMP + CYCLES * converter.PERIOD, 0.02e-9)
+    table = {"time": time}
+    for node, clock in converter.LATCH_CLOCKS.items():
+        points = [(0.0, 0.0)]
+        for cycle in range(CYCLES):
+            if (node, cycle) == drop:
+                continue
+            rise = converter.RAMP + cycle * converter.PERIOD + EDGES[clock] + shift
+            points += [(rise - 0.05e-9, 0.0), (rise + 0.05e-9, VDD), (rise + 100e-9, VDD), (rise + 100.1e-9, 0.0)]
+        points.append((time[-1] + 1e-9, 0.0))
+        table[f"xdut.{node}"] = np.interp(time, *zip(*points))
+    return table
+
+
+def test_edges_inside_their_windows_pass():
+    spans = converter.windows(EDGES)
+    stop = converter.RAMP + CYCLES * converter.PERIOD
+    converter.check_edges(latch_waves(0.15e-9), spans, VDD, converter.RAMP, stop)
+    converter.check_edges(latch_waves(-0.15e-9), spans, VDD, converter.RAMP, stop)
+
+
+@pytest.mark.parametrize("shift", [0.25e-9, -0.25e-9])
+def test_an_edge_near_or_past_a_window_end_fails(shift):
+    spans = converter.windows(EDGES)
+    with pytest.raises(MeasurementError):
+        converter.check_edges(latch_waves(shift), spans, VDD, converter.RAMP,
+                              converter.RAMP + CYCLES * converter.PERIOD)
+
+
+def test_missing_latch_edges_or_clock_fail():
+    spans = converter.windows(EDGES)
+    stop = converter.RAMP + CYCLES * converter.PERIOD
+    table = latch_waves(drop=("xs2.ckl", 1))
+    table = {**table, "xdut.xs2.ckl": np.where(table["time"] > converter.RAMP + converter.PERIOD, 0.0,
+                                               table["xdut.xs2.ckl"])}
+    with pytest.raises(MeasurementError):
+        converter.check_edges(table, spans, VDD, converter.RAMP, stop)
+    table = latch_waves()
+    del table["xdut.xs7.clk"]
+    with pytest.raises(MeasurementError):
+        converter.check_edges(table, spans, VDD, converter.RAMP, stop)
+
+
+def test_unknown_solver_fails(monkeypatch):
+    monkeypatch.setenv("WASPCAL_SOLVER", "nokit")
+    with pytest.raises(MeasurementError):
+        converter.solver()
+    monkeypatch.setenv("WASPCAL_SOLVER", "reference")
+    assert converter.edge_control(ENV, 1e-6) == ("reference", [], [])
+
+
+def test_latch_edges_need_every_edge(monkeypatch, tmp_path):
+    def fake_run(env, text, name):
+        lines = [f"edge_{node} = {EDGES[node]:.4e}" for node in EDGES if node != "ck7"]
+        (tmp_path / f"{name}.log").write_text("\n".join(lines) + "\n")
+        return tmp_path
+
+    monkeypatch.setattr(converter, "run", fake_run)
+    with pytest.raises(SystemExit):
+        converter.latch_edges({**ENV, "SIGNOFF_DIR": str(tmp_path)})
+
+
+def test_latch_edges_are_read_from_the_clock_run(monkeypatch, tmp_path):
+    def fake_run(env, text, name):
+        assert "XCLK clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clkd vdd 0 clkgen" in text
+        lines = [f"edge_{node} = {EDGES[node]:.4e}" for node in EDGES]
+        (tmp_path / f"{name}.log").write_text("\n".join(lines) + "\n")
+        return tmp_path
+
+    monkeypatch.setattr(converter, "run", fake_run)
+    assert converter.latch_edges({**ENV, "SIGNOFF_DIR": str(tmp_path)}) == pytest.approx(EDGES)
