@@ -5,8 +5,9 @@
 * b to VRN in the amplifying phase), eight 80 fF sub-DAC units and CF = 160 fF,
 * all from one 40 fF MIM cell. CT/CF = 4, feedback factor about 0.10.
 * The P-side top plate drives the OTA's INN, so CF closes the loop to OUTP.
-* Loop-break pairs, joined in stage1: OAP/OAN (OTA outputs) to OUTP/OUTN, and
-* CMCO (CMFB output) to CMCI (OTA common-mode control).
+* Loop-break pairs, joined in stage1: TOPP/TOPN (top plates) to SUMP/SUMN (OTA
+* inputs), OAP/OAN (OTA outputs) to OUTP/OUTN, and CMCO (CMFB output) to CMCI
+* (OTA common-mode control).
 *
 * Switch controls, all from the stage's drivers:
 *   SAB  low   halves a on VRP       SB   high  halves b on VRN
@@ -19,7 +20,7 @@
 + UB0 UB1 UB2 UB3 UB4 UB5 UB6 UB7 D0 D1 D2 D3 D4 D5 D6 D7
 + U0 U1 U2 U3 U4 U5 U6 U7 DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7
 + PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB
-+ OAP OAN OUTP OUTN CMCO CMCI
++ TOPP TOPN SUMP SUMN OAP OAN OUTP OUTN CMCO CMCI
 + VRP VRN VCM VBN VBP VCN VCP VSN VSP VBCM VDD VSS
 
 *==============================================================================
@@ -107,10 +108,13 @@ XC7AN TOPN DAC7N sky130_fd_pr__cap_mim_m3_1 W=4.32 L=4.32
 XC7BN TOPN DAC7N sky130_fd_pr__cap_mim_m3_1 W=4.32 L=4.32
 
 *--- estimated parasitics -----------------------------------------------------
-* Top plate: 0.5 fF of wiring per unit. Bottom plate: met3 to substrate, about
-* 5% of the unit, plus the switch wiring.
+* Top plate: 0.5 fF of wiring per unit, and about 2 fF more for the join to
+* the OTA inputs. Bottom plate: met3 to substrate, about 5% of the unit, plus
+* the switch wiring.
 CPTOPP TOPP VSS 18f
 CPTOPN TOPN VSS 18f
+CPSUMP SUMP VSS 2f
+CPSUMN SUMN VSS 2f
 CPBAP  BAP  VSS 16f
 CPBBP  BBP  VSS 16f
 CPBAN  BAN  VSS 16f
@@ -207,7 +211,7 @@ XRSN OUTN VCM PH1 PH1B VDD VSS tgate wn=16 wp=32
 *==============================================================================
 * Amplifier
 *==============================================================================
-XOTA TOPN TOPP OAP OAN CMCI VBN VBP VCN VCP VSN VSP VDD VSS ota_fc scale=1
+XOTA SUMN SUMP OAP OAN CMCI VBN VBP VCN VCP VSN VSP VDD VSS ota_fc scale=1
 * The refresh capacitors leave the outputs as PH2E falls, before the stage-2
 * comparators that latch on that edge kick the outputs' common mode; sharing
 * until PH2 fell stored that kick and held the output common mode up to 20 mV

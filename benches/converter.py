@@ -20,8 +20,7 @@ RAMP = 0.3e-6                   # supply ramp, then the clock starts
 VRP, VRN, VCM = 1.2, 0.6, 0.9
 OTA_OUTPUTS = [("o1p", "o1n", "odd"), ("o2p", "o2n", "even"), ("o3p", "o3n", "odd"),
                ("o4p", "o4n", "even"), ("o5p", "o5n", "odd"), ("o6p", "o6n", "even")]
-TOP_PLATES = [("xs1.xmdac.topp", "xs1.xmdac.topn")] + [(f"xs{stage}.topp", f"xs{stage}.topn")
-                                                       for stage in range(2, 7)]
+TOP_PLATES = [(f"xs{stage}.topp", f"xs{stage}.topn") for stage in range(1, 7)]
 PHASES = ["ph1", "ph1e", "ph2", "ph2e"]
 
 

@@ -71,7 +71,7 @@ XS2 o1p o1n o2p o2n t3 t5 t7 t9 t11 t13
 .control
 set num_threads=1
 save vdd o1p o1n inps inns inp inn ph1e ph1b ph2 xs2.ckl
-+ xs1.bap xs1.ban xs1.xmdac.topp xs1.xmdac.topn
++ xs1.bap xs1.ban xs1.topp xs1.topn
 tran 0.2n 4.35u 0 5n
 
 * times below repeat tr and per as numbers: t4 = 1.9 us, tc = 4.097 us
@@ -80,7 +80,7 @@ let o1d  = v(o1p) - v(o1n)
 let o1c  = (v(o1p) + v(o1n))/2
 let src  = v(inps) - v(inns)
 let pin  = v(inp) - v(inn)
-let held = v(xs1.bap) - v(xs1.xmdac.topp) - v(xs1.ban) + v(xs1.xmdac.topn)
+let held = v(xs1.bap) - v(xs1.topp) - v(xs1.ban) + v(xs1.topn)
 let failed = 0
 
 * kickback on the stage-1 output, from the stage-2 latch to the end of the

@@ -32,7 +32,7 @@ def test_deck_saves_and_writes_the_probes():
     assert written[0] == "waves.txt"
     assert saved == written[1:]
     assert set(probes) <= set(saved)
-    assert {"xdut.xs1.xmdac.topp", "xdut.xs1.xmdac.topn", "xdut.xs6.topp", "xdut.xs2.topn",
+    assert {"xdut.xs1.topp", "xdut.xs1.topn", "xdut.xs6.topp", "xdut.xs2.topn",
             "xdut.ph1", "xdut.ph1e", "xdut.ph2", "xdut.ph2e", "xdut.o3p", "i(vvdd)"} <= set(saved)
     assert len(saved) == len(set(saved)) == 12 + 12 + 4 + 1
 
