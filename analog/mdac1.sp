@@ -108,11 +108,12 @@ XC7AN TOPN DAC7N sky130_fd_pr__cap_mim_m3_1 W=4.32 L=4.32
 XC7BN TOPN DAC7N sky130_fd_pr__cap_mim_m3_1 W=4.32 L=4.32
 
 *--- estimated parasitics -----------------------------------------------------
-* Top plate: 0.5 fF of wiring per unit, and about 2 fF more for the join to
-* the OTA inputs. Bottom plate: met3 to substrate, about 5% of the unit, plus
-* the switch wiring.
-CPTOPP TOPP VSS 18f
-CPTOPN TOPN VSS 18f
+* Top plate: 60 fF, the middle of the 50 to 70 fF that the routed top plate of
+* a drawn 40-unit array carries, and about 2 fF more for the join to the OTA
+* inputs. Bottom plate: met3 to substrate, about 5% of the unit, plus the
+* switch wiring.
+CPTOPP TOPP VSS 60f
+CPTOPN TOPN VSS 60f
 CPSUMP SUMP VSS 2f
 CPSUMN SUMN VSS 2f
 CPBAP  BAP  VSS 16f

@@ -57,7 +57,7 @@ XD14 TOP VRN unit_sw
 XD15 TOP VRN unit_sw
 XD16 TOP VRN unit_sw
 
-CTOP TOP 0 50f   $ top plate, estimate
+CTOP TOP 0 62f   $ top-plate wiring and its join to the OTA input, as in mdac1
 
 * next stage, 16 x 20 fF to a node at VCM
 RLB OUT LB 100

@@ -25,9 +25,10 @@ let cm = (v(outp) + v(outn))/2
 
 * The hold-phase feedback factor is CF over every capacitance on the top
 * plate: CF 159.8 fF (4 units), sampling halves and sub-DAC 1278.7 fF
-* (32 units), top-plate wiring 18 fF and the input pair's gates about 100 fF,
-* so the residue carries 9.74 times the OTA offset.
-let residue = offset*9.74
+* (32 units), top-plate wiring 60 fF and its join to the OTA inputs 2 fF, and
+* the input pair's gates about 100 fF, so the residue carries 10.02 times the
+* OTA offset.
+let residue = offset*10.02
 echo "ota_offset_mv = $&offset"
 echo "residue_offset_mv = $&residue"
 echo "output_cm_v = $&cm"
