@@ -63,8 +63,8 @@ XMS1 F1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.6 L=1 nf=1 ad=0.174 as=0.174 pd=
 XMS2 F2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.6 L=1 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult={4*scale} m={4*scale}   $ near 1.1 uA a copy
 XMC1 OUT VCP F1 VDD sky130_fd_pr__pfet_01v8_lvt W=1.4 L=0.5 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 mult={4*scale} m={4*scale}   $ bias cascode density
 XMC2 D2 VCP F2 VDD sky130_fd_pr__pfet_01v8_lvt W=1.4 L=0.5 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 mult={4*scale} m={4*scale}   $ bias cascode density
-XML1 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult={4*scale} m={4*scale}   $ short: mirror pole far above unity
-XML2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult={4*scale} m={4*scale}   $ short
+XML1 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={4*scale} m={4*scale}   $ W=1 L=1: 1% of the OTA offset variance, 12% at 0.42/0.5
+XML2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={4*scale} m={4*scale}   $ W=1 L=1: booster margin 73 deg at ff, 77 at 0.42/0.5
 XMCC VDD OUT VDD VDD sky130_fd_pr__pfet_01v8 W=1.7 L=2.5 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98 mult={4*scale} m={4*scale}   $ compensation, unity near 35 MHz
 .ends ota_fc_boostp
 
