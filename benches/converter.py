@@ -129,12 +129,16 @@ SOLVERS = {
 
 # The comparator clocks come through the clock generator's RC delays and make
 # no breakpoint, so at reltol 1e-3 one step can carry a latch through reset,
-# integration and regeneration at once. A short run of the clock generator at
-# the corner finds each latch edge in the cycle, and the deck places
-# breakpoints every GRID within HALF_WINDOW of it. Each breakpoint cuts the
-# next step to a tenth of the gap, so no step inside a window exceeds 40 ps.
+# integration and regeneration at once. Two short runs of the clock generator
+# at the corner find each latch edge in the cycle, one with the decks' 5 ns
+# largest step and one with 0.1 ns, and the deck places breakpoints every GRID
+# from HALF_WINDOW before the earlier of the two to HALF_WINDOW after the
+# later. The converter's own edges fall between the two, where the steps that
+# its other nodes force on the delay lines put them (0.25 ns apart at ss).
+# Each breakpoint cuts the next step to a tenth of the gap, so no step inside
+# a window exceeds 40 ps.
 GRID = 0.1e-9
-HALF_WINDOW = 0.3e-9
+HALF_WINDOW = 0.25e-9
 MARGIN = 0.1e-9                 # least distance from a latch edge to its window's ends
 PHASE_LOAD = "0.25p"            # switch gates on each phase line, fitted to the converter at ff
 LATCH_CLOCKS = {                # converter node: latch clock of the clock run
@@ -155,7 +159,7 @@ def solver():
     return name
 
 
-def clock_deck(env):
+def clock_deck(env, largest_step):
     """The clock generator under the converter's phase and latch-clock loads,
     with the converter's solver settings, three cycles after the supply ramp."""
     vdd = float(env["SIGNOFF_VDD"])
@@ -198,7 +202,7 @@ XP7 vdd ck7 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 m=7
 
 .options {SOLVERS["edge"]}
 .control
-tran 0.2n {base + PERIOD:.4e} 0 5n
+tran 0.1n {base + PERIOD:.4e} 0 {largest_step:.2e}
 {measures}
 .endc
 .end
@@ -206,25 +210,28 @@ tran 0.2n {base + PERIOD:.4e} 0 5n
 
 
 def latch_edges(env):
-    """Offset of each latch clock's rising edge from the start of its cycle,
-    keyed by the clock run's node, from a short run of the clock generator."""
-    folder = run(env, clock_deck(env), name="edges")
-    log = (folder / "edges.log").read_text()
+    """Offsets (earliest, latest) of each latch clock's rising edge from the
+    start of its cycle, keyed by the clock run's node, from the two clock runs."""
     edges = {}
-    for node in sorted(set(LATCH_CLOCKS.values())):
-        match = re.search(rf"^edge_{node} = ([-0-9.eE+]+)$", log, re.M)
-        if not match:
-            sys.exit(f"the clock run found no {node} edge, see {folder / 'edges.log'}")
-        edges[node] = float(match.group(1))
-        if not 0 < edges[node] < PERIOD:
-            sys.exit(f"the clock run put the {node} edge {edges[node]:.3e} s into the cycle")
+    for name, step in (("edges", 5e-9), ("edges_fine", 0.1e-9)):
+        folder = run(env, clock_deck(env, step), name=name)
+        log = (folder / f"{name}.log").read_text()
+        for node in sorted(set(LATCH_CLOCKS.values())):
+            match = re.search(rf"^edge_{node} = ([-0-9.eE+]+)$", log, re.M)
+            if not match:
+                sys.exit(f"the clock run found no {node} edge, see {folder / name}.log")
+            edge = float(match.group(1))
+            if not 0 < edge < PERIOD:
+                sys.exit(f"the clock run put the {node} edge {edge:.3e} s into the cycle")
+            low, high = edges.get(node, (edge, edge))
+            edges[node] = (min(low, edge), max(high, edge))
     return edges
 
 
 def windows(edges):
-    """Windows (start, stop) within a cycle around the latch edges, merged
-    where they overlap."""
-    spans = sorted((edge - HALF_WINDOW, edge + HALF_WINDOW) for edge in edges.values())
+    """Windows (start, stop) within a cycle around the latch edges, each given
+    as (earliest, latest), merged where they overlap."""
+    spans = sorted((low - HALF_WINDOW, high + HALF_WINDOW) for low, high in edges.values())
     merged = [list(spans[0])]
     for low, high in spans[1:]:
         if low <= merged[-1][1] + GRID:

@@ -140,21 +140,25 @@ def test_missing_probe_fails():
 # Edge control
 # ------------------------------------------------------------------------------
 EDGES = {"ph1b": 205.3e-9, "ck2": 3.94e-9, "ck4": 3.91e-9, "ck3": 203.99e-9, "ck7": 204.03e-9}
+FINE = {"ph1b": 205.4e-9, "ck2": 4.14e-9, "ck4": 4.12e-9, "ck3": 204.10e-9, "ck7": 204.14e-9}
+SPREAD = {node: (EDGES[node], FINE[node]) for node in EDGES}
 
 
 def test_windows_merge_overlapping_edges_in_either_order():
-    spans = converter.windows(EDGES)
-    backwards = converter.windows(dict(reversed(list(EDGES.items()))))
+    spans = converter.windows(SPREAD)
+    backwards = converter.windows(dict(reversed(list(SPREAD.items()))))
     assert spans == backwards
     assert len(spans) == 3
-    assert spans[0] == pytest.approx((3.91e-9 - converter.HALF_WINDOW, 3.94e-9 + converter.HALF_WINDOW))
-    assert spans[1] == pytest.approx((203.99e-9 - converter.HALF_WINDOW, 204.03e-9 + converter.HALF_WINDOW))
-    assert spans[2] == pytest.approx((205.3e-9 - converter.HALF_WINDOW, 205.3e-9 + converter.HALF_WINDOW))
+    half = converter.HALF_WINDOW
+    assert spans[0] == pytest.approx((3.91e-9 - half, 4.14e-9 + half))
+    assert spans[1] == pytest.approx((203.99e-9 - half, 204.14e-9 + half))
+    assert spans[2] == pytest.approx((205.3e-9 - half, 205.4e-9 + half))
 
 
 def test_windows_closer_than_a_grid_step_become_one():
-    spans = converter.windows({"a": 10e-9, "b": 10e-9 + 2 * converter.HALF_WINDOW + 0.5 * converter.GRID})
-    assert len(spans) == 1
+    late = 10e-9 + 2 * converter.HALF_WINDOW + 0.5 * converter.GRID
+    assert len(converter.windows({"a": (10e-9, 10e-9), "b": (late, late)})) == 1
+    assert len(converter.windows({"a": (10e-9, 10e-9), "b": (late + 2 * converter.GRID,) * 2})) == 2
 
 
 def test_breakpoints_lie_on_each_window_grid_in_every_cycle():
@@ -175,7 +179,7 @@ def test_breakpoint_source_alternates_its_value():
     assert converter.breakpoint_source([]) == ""
 
 
-def latch_waves(shift=0.0, drop=None):
+def latch_waves(shift=0.0, drop=None, base=EDGES):
     time = np.arange(0, converter.RAMP + CYCLES * converter.PERIOD, 0.02e-9)
     table = {"time": time}
     for node, clock in converter.LATCH_CLOCKS.items():
@@ -183,7 +187,7 @@ def latch_waves(shift=0.0, drop=None):
         for cycle in range(CYCLES):
             if (node, cycle) == drop:
                 continue
-            rise = converter.RAMP + cycle * converter.PERIOD + EDGES[clock] + shift
+            rise = converter.RAMP + cycle * converter.PERIOD + base[clock] + shift
             points += [(rise - 0.05e-9, 0.0), (rise + 0.05e-9, VDD), (rise + 100e-9, VDD), (rise + 100.1e-9, 0.0)]
         points.append((time[-1] + 1e-9, 0.0))
         table[f"xdut.{node}"] = np.interp(time, *zip(*points))
@@ -191,22 +195,22 @@ def latch_waves(shift=0.0, drop=None):
 
 
 def test_edges_inside_their_windows_pass():
-    spans = converter.windows(EDGES)
+    spans = converter.windows(SPREAD)
     stop = converter.RAMP + CYCLES * converter.PERIOD
-    converter.check_edges(latch_waves(0.15e-9), spans, VDD, converter.RAMP, stop)
-    converter.check_edges(latch_waves(-0.15e-9), spans, VDD, converter.RAMP, stop)
+    converter.check_edges(latch_waves(-0.12e-9), spans, VDD, converter.RAMP, stop)
+    converter.check_edges(latch_waves(0.12e-9, base=FINE), spans, VDD, converter.RAMP, stop)
 
 
-@pytest.mark.parametrize("shift", [0.25e-9, -0.25e-9])
-def test_an_edge_near_or_past_a_window_end_fails(shift):
-    spans = converter.windows(EDGES)
+@pytest.mark.parametrize("shift, base", [(-0.2e-9, EDGES), (0.2e-9, FINE), (-0.3e-9, EDGES), (0.3e-9, FINE)])
+def test_an_edge_near_or_past_a_window_end_fails(shift, base):
+    spans = converter.windows(SPREAD)
     with pytest.raises(MeasurementError):
-        converter.check_edges(latch_waves(shift), spans, VDD, converter.RAMP,
+        converter.check_edges(latch_waves(shift, base=base), spans, VDD, converter.RAMP,
                               converter.RAMP + CYCLES * converter.PERIOD)
 
 
 def test_missing_latch_edges_or_clock_fail():
-    spans = converter.windows(EDGES)
+    spans = converter.windows(SPREAD)
     stop = converter.RAMP + CYCLES * converter.PERIOD
     table = latch_waves(drop=("xs2.ckl", 1))
     table = {**table, "xdut.xs2.ckl": np.where(table["time"] > converter.RAMP + converter.PERIOD, 0.0,
@@ -227,23 +231,26 @@ def test_unknown_solver_fails(monkeypatch):
     assert converter.edge_control(ENV, 1e-6) == ("reference", [], [])
 
 
-def test_latch_edges_need_every_edge(monkeypatch, tmp_path):
+def fake_clock_runs(tmp_path, drop=None):
     def fake_run(env, text, name):
-        lines = [f"edge_{node} = {EDGES[node]:.4e}" for node in EDGES if node != "ck7"]
+        assert "XCLK clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clkd vdd 0 clkgen" in text
+        edges = FINE if name == "edges_fine" else EDGES
+        lines = [f"edge_{node} = {edges[node]:.5e}" for node in edges if (name, node) != drop]
         (tmp_path / f"{name}.log").write_text("\n".join(lines) + "\n")
         return tmp_path
+    return fake_run
 
-    monkeypatch.setattr(converter, "run", fake_run)
+
+@pytest.mark.parametrize("drop", [("edges", "ck7"), ("edges_fine", "ph1b")])
+def test_latch_edges_need_every_edge_of_both_runs(monkeypatch, tmp_path, drop):
+    monkeypatch.setattr(converter, "run", fake_clock_runs(tmp_path, drop))
     with pytest.raises(SystemExit):
         converter.latch_edges({**ENV, "SIGNOFF_DIR": str(tmp_path)})
 
 
-def test_latch_edges_are_read_from_the_clock_run(monkeypatch, tmp_path):
-    def fake_run(env, text, name):
-        assert "XCLK clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clkd vdd 0 clkgen" in text
-        lines = [f"edge_{node} = {EDGES[node]:.4e}" for node in EDGES]
-        (tmp_path / f"{name}.log").write_text("\n".join(lines) + "\n")
-        return tmp_path
-
-    monkeypatch.setattr(converter, "run", fake_run)
-    assert converter.latch_edges({**ENV, "SIGNOFF_DIR": str(tmp_path)}) == pytest.approx(EDGES)
+def test_latch_edges_span_both_clock_runs(monkeypatch, tmp_path):
+    monkeypatch.setattr(converter, "run", fake_clock_runs(tmp_path))
+    edges = converter.latch_edges({**ENV, "SIGNOFF_DIR": str(tmp_path)})
+    assert set(edges) == set(EDGES)
+    for node in EDGES:
+        assert edges[node] == pytest.approx(SPREAD[node])
