@@ -42,7 +42,7 @@ trim: logic-build
 	$(PYTHON) benches/trim_flow.py $(CORNER)
 
 timestep: logic-build
-	$(PYTHON) benches/timestep.py
+	$(PYTHON) benches/timestep.py $(RUNS)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
