@@ -54,6 +54,7 @@ let base = 27m
 let threshold = 75m
 set tapp = t9
 set tapn = t7
+set clock = clk
 .endc
 .include $ROOT/benches/comparator_search.inc
 

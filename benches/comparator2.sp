@@ -2,6 +2,7 @@ stage-2 comparator offset at its outermost threshold
 *------------------------------------------------------------------------------
 * comparator2.sp  stage-2 comparator trip point at +5Vref/8
 *------------------------------------------------------------------------------
+.include $ROOT/analog/gates.sp
 
 .param period = 400n
 .param first  = 50n
@@ -26,12 +27,25 @@ VIN  INS   0 PWL(0 {cm-start/2} {tramp} {cm-start/2} {tend} {cm-stop/2})
 RIP  IPS   INP 50
 RIN  INS   INN 50
 
-* clock, rising edge at first + k period
-VCK  CKS   0 PULSE(0 {vdd} {first-0.5n} 1n 1n {period/2-1n} {period})
-RCK  CKS   CLK 50
+* kick reservoirs of stage 2
+XKRP INP   0 sky130_fd_pr__cap_mim_m3_1 W=21 L=21
+XKRN INN   0 sky130_fd_pr__cap_mim_m3_1 W=21 L=21
+
+* PH2E falls at first + k period, and the latch clock CKL rises
+VCK  CKS   0 PULSE({vdd} 0 {first-0.5n} 1n 1n {period/2-1n} {period})
+RCK  CKS   PH2E 50
+
+* Stage 2's own clock inverter and its six tails set the latch edge (about
+* 0.1 ns), which the reset devices on DP and DN are sensitive to.
+XCK  PH2E CKL VDD 0 inv wn=2 wp=4
 
 VDDC VDDC  0 {vdd}
-XDUT INP INN T13 T3 CLK Q QB VDDC 0 strongarm wi=2 li=1
+XDUT  INP INN T13 T3  CKL Q  QB  VDDC 0 strongarm wi=2 li=1
+XCMP1 INP INN T3  T13 CKL R0 QB1 VDD  0 strongarm wi=2 li=1
+XCMP2 INP INN T5  T11 CKL R1 QB2 VDD  0 strongarm wi=2 li=1
+XCMP3 INP INN T7  T9  CKL R2 QB3 VDD  0 strongarm wi=2 li=1
+XCMP4 INP INN T9  T7  CKL R3 QB4 VDD  0 strongarm wi=2 li=1
+XCMP5 INP INN T11 T5  CKL R4 QB5 VDD  0 strongarm wi=2 li=1
 
 * next stage: two inverters and a bridge on each output
 XNQ1 QO1 Q  0   0   sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
@@ -54,6 +68,7 @@ let base = 327m
 let threshold = 375m
 set tapp = t13
 set tapn = t3
+set clock = ckl
 .endc
 .include $ROOT/benches/comparator_search.inc
 

@@ -1,12 +1,12 @@
 *------------------------------------------------------------------------------
 * comparator_search.inc  trip-point search of a clocked comparator
 *------------------------------------------------------------------------------
-* The deck sets the coarse start (base), the nominal threshold, and the tap
-* names tapp and tapn before this block runs.
+* The deck sets the coarse start (base), the nominal threshold, the tap names
+* tapp and tapn, and the latch clock's node (clock) before this block runs.
 .control
 set num_threads=1
 set xtrtol=7
-save v(q) v(vdd) v(clk) v($tapp) v($tapn) i(vddc) i(vrp)
+save v(q) v(vdd) v($clock) v($tapp) v($tapn) i(vddc) i(vrp)
 
 * coarse pass, 2 mV steps over 96 mV from base
 tran 0.2n 20.45u 0 5n
@@ -62,7 +62,7 @@ if $?trip
   let end3  = edge3 + 390n
   let kick  = v($tapp) - v($tapn)
   meas tran rise3 when v(q)=$&half rise=1 from=$&edge3
-  meas tran ck3 when v(clk)=$&half rise=1 from=$&pre3
+  meas tran ck3 when v($clock)=$&half rise=1 from=$&pre3
   meas tran kickmax max kick from=$&edge3 to=$&kick3
   meas tran kickmin min kick from=$&edge3 to=$&kick3
   meas tran kickbase find kick at=$&pre3
@@ -86,7 +86,7 @@ if $?trip
   let edge3 = 50n + 3*400n
   let pre3  = edge3 - 10n
   meas tran fall3 when v(q)=$&half fall=1 from=$&edge3
-  meas tran ck3 when v(clk)=$&half rise=1 from=$&pre3
+  meas tran ck3 when v($clock)=$&half rise=1 from=$&pre3
   let slow = max($rise_ns - $clk_ns, fall3 - ck3)*1e9
   echo "decision_ns = $&slow"
 end
