@@ -17,15 +17,15 @@ XM3   DN    INN   TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W={wi} L={li} nf=1 ad={
 XM4   DN    REFP  TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W={wi} L={li} nf=1 ad={wi*0.29} as={wi*0.29} pd={2*wi+0.58} ps={2*wi+0.58}
 
 * regenerative latch
-XM5   LP    LN    DP    VSS  sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ latch NMOS: L=0.3 for matching
-XM6   LN    LP    DN    VSS  sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM5   LP    LN    DP    VSS  sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ W=4 L=0.5: latch term 2.7 mV of the stage-2 offset at ss (5.2 at W=2 L=0.3)
+XM6   LN    LP    DN    VSS  sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM7   LP    LN    VDD   VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ latch PMOS: L=0.3 for matching
 XM8   LN    LP    VDD   VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset
 XM9   LP    CLK   VDD   VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ reset: minimum size, light clock load
 XM10  LN    CLK   VDD   VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM11  DP    CLK   VDD   VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM11  DP    CLK   VDD   VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum size: reset term 1.4 mV of the stage-2 offset at tt
 XM12  DN    CLK   VDD   VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output buffers, identical load on LP and LN in every state
