@@ -40,17 +40,22 @@ XBF7  F7 PH2 PH2B FS7 FSB7 VDD VSS inlatch
 * stage-1 output, which leaves its loop on that edge and moved by 90 mV within
 * 0.7 ns: an input of -582 mV read above the -375 mV threshold.
 * Latching inside the stage-1 amplifying phase puts their kick into stage 1's
-* loop. For this pair the offset sigma times the root of the kick stays near
-* 56 (mV to the 3/2): W=2 L=0.5 gave 15.4 mV sigma (30 samples, tt) and a
-* 14 mV kick at ss, L=2 gave 7.9 mV and 49 mV. L=1 gives 11.0 mV at tt and
-* 10.5 mV at ss, inside the specification's 12 mV (15.5 mV at ff), and the
-* reservoirs take its kick from 26 mV to 12.8 mV at ss, inside the 15 mV of
-* the decision budget, at the cost of stage-1 settling (0.041% at ss and
-* 85 C against 0.1%). The common-mode kick of six comparators turning on shifts the signal
-* pair against the stiff ladder taps, which moves the outer thresholds by
-* about 1.4 mV a mV of input common mode; the reservoirs hold it to 26 mV.
-XCK PH2E CKL VDD VSS inv wn=2 wp=4   $ six W=4 tails, about 40 fF: an edge of 0.1 ns
-XKRP INP VSS sky130_fd_pr__cap_mim_m3_1 W=21 L=21   $ 895 fF: kick 12.8 mV at ss
+* loop, and a longer pair lowers the offset but raises the kick. With the
+* latch clocked straight from the bench, W=2 L=0.5 read 15.4 mV sigma (30
+* samples, tt) and kicked 14 mV at ss, and L=2 read 7.9 mV and kicked 49 mV.
+* Clocked through XCK as here, L=1 reads 10.2, 10.8 and 9.2 mV sigma at tt, ss
+* and ff (30 samples, the worse of input common modes 0.89 and 0.91 V), inside
+* the specification's 12 mV. The reservoirs take its kick from 26 mV to
+* 12.3 mV at ss, inside the 15 mV of the decision budget, at the cost of
+* stage-1 settling (0.041% at ss and 85 C against 0.1%).
+* At the outermost thresholds the signal and reference devices with the higher
+* gates carry most of each side's current, so the threshold follows the input
+* common mode by 0.7 to 1.1 mV for each mV (ff to ss), and those two devices
+* give about 80% of the offset variance. The common-mode kick of six
+* comparators turning on moves the signal pair against the stiff ladder taps,
+* and the reservoirs hold it to 25 mV at ss.
+XCK PH2E CKL VDD VSS inv wn=2 wp=4   $ six W=4 tails: a 0.23 ns edge at ss (10 to 90%)
+XKRP INP VSS sky130_fd_pr__cap_mim_m3_1 W=21 L=21   $ 895 fF: kick 12.3 mV at ss
 XKRN INN VSS sky130_fd_pr__cap_mim_m3_1 W=21 L=21
 XCMP1 INP INN T3 T13 CKL R0 QB1 VDD VSS strongarm wi=2 li=1   $ L=1: offset inside 12 mV, kick held by the reservoirs
 XCMP2 INP INN T5 T11 CKL R1 QB2 VDD VSS strongarm wi=2 li=1

@@ -35,8 +35,10 @@ XKRN INN   0 sky130_fd_pr__cap_mim_m3_1 W=21 L=21
 VCK  CKS   0 PULSE({vdd} 0 {first-0.5n} 1n 1n {period/2-1n} {period})
 RCK  CKS   PH2E 50
 
-* Stage 2's own clock inverter and its six tails set the latch edge (about
-* 0.1 ns), which the reset devices on DP and DN are sensitive to.
+* The offset depends on the latch edge through the reset devices on DP and
+* DN, so the latch is clocked through stage 2's own inverter and six tails.
+* From the 1 ns bench edge it gets 0.37 ns (10 to 90%), against 0.23 ns in
+* stage 2 at ss.
 XCK  PH2E CKL VDD 0 inv wn=2 wp=4
 
 VDDC VDDC  0 {vdd}
