@@ -6,7 +6,7 @@ comparator offset at the stage-1 +Vref/8 threshold
 .param period = 400n
 .param first  = 50n
 .param start  = 27m
-.param step   = 2m
+.param step   = 8m
 .param vcm    = 0.9
 .param tramp  = {first + 2*period}
 .param tend   = {first + 200*period}

@@ -8,8 +8,19 @@ set num_threads=1
 set xtrtol=7
 save v(q) v(vdd) v($clock) v($tapp) v($tapn) i(vddc) i(vrp)
 
-* coarse pass, 2 mV steps over 96 mV from base
-tran 0.2n 20.45u 0 5n
+* Each pass holds its start for two periods, then raises the input by one
+* step a period, and finds the first clock edge that latches a 1. The trip
+* point lies between the levels at that edge and at the one before. Three
+* passes (8, 1 and 0.25 mV) reach the resolution of one 0.25 mV pass over
+* 96 mV in a fifth of its periods.
+
+* coarse pass, 8 mV steps over 96 mV from base
+let level = base
+set level = $&level
+alterparam start = $level
+alterparam step = 8m
+reset
+tran 0.2n 5.85u 0 5n
 let half  = v(vdd)[0]/2
 let tdone = 50n + 2*400n + 190n
 let ladder = -i(vrp)[0]*1e6
@@ -23,23 +34,44 @@ if qlow1 < half
   end
 end
 
-* fine pass, 0.25 mV steps from 3 mV below the first coarse decision of 1
+* middle pass, 1 mV steps from 9 mV below the first coarse level of 1
 if found = 1
   let edge  = floor((flip1 - 50n)/400n)
-  let fine  = base + (edge - 2)*2m - 3m
-  set fine = $&fine
-  alterparam start = $fine
-  alterparam step = 0.25m
+  let level = $level + (edge - 2)*8m - 9m
+  set level = $&level
+  alterparam start = $level
+  alterparam step = 1m
   reset
-  tran 0.2n 7.65u 0 5n
+  tran 0.2n 5.05u 0 5n
   let half  = v(vdd)[0]/2
   let tdone = 50n + 2*400n + 190n
   meas tran qlow2 find v(q) at=$&tdone
   meas tran flip2 when v(q)=$&half rise=1 from=$&tdone
+  let found = 0
   if qlow2 < half
     if flip2 > tdone
-      let edge = floor((flip2 - 50n)/400n)
-      let trip = $fine + (edge - 2)*0.25m - 0.125m
+      let found = 2
+    end
+  end
+end
+
+* fine pass, 0.25 mV steps from 1.5 mV below the first middle level of 1
+if found = 2
+  let edge  = floor((flip2 - 50n)/400n)
+  let level = $level + (edge - 2)*1m - 1.5m
+  set level = $&level
+  alterparam start = $level
+  alterparam step = 0.25m
+  reset
+  tran 0.2n 4.25u 0 5n
+  let half  = v(vdd)[0]/2
+  let tdone = 50n + 2*400n + 190n
+  meas tran qlow3 find v(q) at=$&tdone
+  meas tran flip3 when v(q)=$&half rise=1 from=$&tdone
+  if qlow3 < half
+    if flip3 > tdone
+      let edge = floor((flip3 - 50n)/400n)
+      let trip = $level + (edge - 2)*0.25m - 0.125m
       let offset = (trip - threshold)*1000
       echo "offset_mv = $&offset"
       set trip = $&trip
