@@ -10,9 +10,8 @@ save v(q) v(vdd) v($clock) v($tapp) v($tapn) i(vddc) i(vrp)
 
 * Each pass holds its start for two periods, then raises the input by one
 * step a period, and finds the first clock edge that latches a 1. The trip
-* point lies between the levels at that edge and at the one before. Three
-* passes (8, 1 and 0.25 mV) reach the resolution of one 0.25 mV pass over
-* 96 mV in a fifth of its periods.
+* point lies between the levels at that edge and at the one before. Passes of
+* 8, 1 and 0.25 mV steps reach 0.25 mV over a 96 mV range in 39 periods.
 
 * coarse pass, 8 mV steps over 96 mV from base
 let level = base
