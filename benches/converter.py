@@ -118,12 +118,13 @@ wrdata waves.txt {saved}
 # ------------------------------------------------------------------------------
 # Solver settings and edge control
 # ------------------------------------------------------------------------------
-# Device bypass skips the idle comparators' and switches' loads; the typical
-# ramp and trim runs kept every code with it (doc/failures.rst, section 3).
-# The reference settings are those that the edge-controlled decks are checked
-# against, code for code (make timestep).
+# Device bypass left the stage-1 residue 0.85 mV rms off at its sampling
+# instants and moved raw words and error codes, so the decks run without it.
+# chgtol 3e-14 takes a fifth of the time points away. The reference settings
+# are those that the decks are checked against, word for word (make timestep,
+# doc/failures.rst, section 6).
 SOLVERS = {
-    "edge":      "klu method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 bypass=1",
+    "edge":      "klu method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=3e-14",
     "reference": "klu method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6",
 }
 
@@ -132,13 +133,14 @@ SOLVERS = {
 # integration and regeneration at once. Two short runs of the clock generator
 # at the corner find each latch edge in the cycle, one with the decks' 5 ns
 # largest step and one with 0.1 ns, and the deck places breakpoints every GRID
-# from HALF_WINDOW before the earlier of the two to HALF_WINDOW after the
-# later. The converter's own edges fall between the two, where the steps that
-# its other nodes force on the delay lines put them (0.25 ns apart at ss).
+# from EARLY before the earlier of the two to LATE after the later. The
+# converter's own edges wander about that span with the steps that its other
+# nodes force on the delay lines, by up to 0.3 ns early in a few cycles.
 # Each breakpoint cuts the next step to a tenth of the gap, so no step inside
 # a window exceeds 40 ps.
 GRID = 0.1e-9
-HALF_WINDOW = 0.25e-9
+EARLY = 0.45e-9
+LATE = 0.25e-9
 MARGIN = 0.1e-9                 # least distance from a latch edge to its window's ends
 PHASE_LOAD = "0.25p"            # switch gates on each phase line, fitted to the converter at ff
 LATCH_CLOCKS = {                # converter node: latch clock of the clock run
@@ -231,7 +233,7 @@ def latch_edges(env):
 def windows(edges):
     """Windows (start, stop) within a cycle around the latch edges, each given
     as (earliest, latest), merged where they overlap."""
-    spans = sorted((low - HALF_WINDOW, high + HALF_WINDOW) for low, high in edges.values())
+    spans = sorted((low - EARLY, high + LATE) for low, high in edges.values())
     merged = [list(spans[0])]
     for low, high in spans[1:]:
         if low <= merged[-1][1] + GRID:

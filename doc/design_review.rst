@@ -10,8 +10,10 @@ behavioural calculations of the stage equations. A second reading of the plan ad
 (C1 to C5), each of which was worked through the design as built. The table below holds every
 finding that stood, with the change it caused and the test or run that covers it. The first cut
 on transistors was then reviewed (R9 to R23, from its netlists, its logic and the cost of its
-runs), and the plan as changed by those findings once more (P1 to P5). A part that is not built
-yet is named as such, and its row stays on the pending list (signoff/pending).
+runs), and the plan as changed by those findings once more (P1 to P5). The design at its limits,
+before the stage-1 core is drawn, was read a third time (R24 to R33, from its netlists, its
+benches and its logic, with short block runs). A part that is not built yet is named as such, and
+its row stays on the pending list (signoff/pending).
 
 2. Findings
 ===========
@@ -279,3 +281,67 @@ Each finding is listed with its failing case, its severity, the fix and its cove
        of three switches (a full-scale sine, and 0.6 V and 1.2 V inputs with their plates reset
        across the range) over the whole run. Gate to body is left out.
      - bootstrap_stress row.
+   * - R25
+     - mdac1 has no loop-break pair at its OTA inputs. Its top plates float in the hold phase, so a
+       deck of mdac1 alone finds no valid operating point and cannot hold the outputs at 0 and
+       plus or minus 0.6 V for the hold_loop row.
+     - blocker
+     - mdac1 brings out its top plates (TOPP, TOPN) and its OTA inputs (SUMP, SUMN) as a
+       loop-break pair, joined in stage1 with 2 fF of wiring a summing node. hold_loop holds mdac1
+       alone in its hold-phase loop, broken there, at the switches' hold-phase gate levels and
+       loaded by stage 2's array, comparators and reservoirs.
+     - hold_loop run with signoff sim at tt, ss and ff at 0 and 85 C (README.md, section 2); it
+       becomes the hold_loop_gain row of the drawn core's configuration when mdac1 is drawn.
+   * - R26
+     - The stage-1 residue offset (77 mV at three sigma at ss) was booked against stage 2's
+       redundancy, which it does not use, and the booster mirrors (NMOS 0.42/0.5) gave an
+       avoidable share of the OTA offset.
+     - major
+     - The plan books a quarter of the residue offset in stage 1's decision budget and states the
+       converter offset apart. The mirrors of the PMOS-cascode boosters grew to W=1 L=1 (their
+       share of the OTA offset variance fell from 12% to 1% at ss, the booster margin from 77 to
+       73 degrees at ff). Offset storage on the top plates is not taken, because it changes the
+       stage-1 architecture.
+     - residue_offset row before and after the mirrors (README.md, section 2.1), open in
+       signoff/pending; the converter offset over mismatch seeds comes with the model.
+   * - R27
+     - The trim bench takes its expected codes from the MIM sizes alone, so a coupling from a
+       unit's bottom-plate route to a top plate that differs from unit to unit is a capacitor
+       error that the reference does not hold.
+     - major
+     - Every unit of the drawn array carries the same strap and no bottom-plate route runs under
+       TOPP or TOPN. The expected codes come from the extracted capacitance between each unit's
+       plates, coupling included.
+     - Not built yet: error_codes on the extracted core, with the drawn mdac1 (signoff/pending,
+       mdac1-layout).
+   * - R28
+     - Each calibration code is one conversion's difference at half-LSB resolution. With 0.2 LSB
+       rms of noise and CAL_AVG = 0, 27% of seeds miss 1 LSB of INL after trim in a Python
+       estimate (none at CAL_AVG = 4).
+     - major
+     - CAL_AVG = 4 is the production setting. The model puts its noise into every calibration
+       conversion and judges INL after trim at CAL_AVG = 4, with the CAL_AVG = 0 figure beside it.
+     - Not built yet: inl_after_trim row of the model (signoff/pending, model).
+   * - R31
+     - make mc seed 5 held cell 5's output common mode 55 mV below VCM in every amplifying phase,
+       10 to 13 sigma of the bias replicas' mismatch.
+     - major
+     - The cause is to be found from a transient of that seed with the cell's booster and CMFB
+       nodes saved. The CMFB of stage 2 and the cells shares on the early phase, as in stage 1,
+       and each bias replica becomes four separate instances.
+     - Not built yet: ota3_loop under 30 mismatch samples and make mc (signoff/pending,
+       mc-cell-common-mode).
+   * - R32
+     - cal_sync and cal_seen reset to 0, so a CAL held high through reset reads as a rising edge,
+       and every flop takes RST_N directly, so a release near a CLKD edge can split the tag
+       pipeline.
+     - minor
+     - A two-flop reset synchronizer on CLKD (asynchronous assertion, synchronous release), and
+       cal_sync and cal_seen reset to 1.
+     - Not built yet: cases of the logic bench with CAL high through reset and a release 1 ns
+       before an edge (signoff/pending, logic-reset-sync).
+   * - R33
+     - The stock flow's default read_verilog -sv stops on the logic's SystemVerilog.
+     - minor
+     - The flow configuration sets SYNTH_HDL_FRONTEND = slang.
+     - Not built yet: the flow bench's synthesis log (signoff/pending, flow).

@@ -770,7 +770,9 @@ The notes below were met while each block was taken to its limits at the corners
        14 at ss (0 at tt and ff, 0 at ss with the old sizes): one 0.53 ns time step jumped over
        cell 5's latch edge, so its comparator resolved the wrong way. The same deck read 0 wrong
        at reltol 1e-4, and 1 wrong with a 1 ns largest step.
-     - None yet (signoff/pending). The whole-converter decks share the setting.
+     - backend and decision run at reltol 1e-4 (section 6), and the whole-converter decks take
+       edge control. backend reads 0 wrong at tt, ss, ff and the four crossed corners, with its
+       own save list and with 43 more vectors saved (backend_saves).
    * - make mc, seeds 1 and 2
      - The typical ramp under mismatch read 7.65 and 3.27 LSB (commit 6bd8b0d). Every code below
        the top sat 11.9 to 13.3 and 6.0 to 7.6 LSB above the ideal transfer, so the top point
@@ -784,7 +786,8 @@ The notes below were met while each block was taken to its limits at the corners
    * - backend at ff, 1.89 V, 85 C, high res and cap
      - The crossed-corner run (commit 3aae32c) read 5 of 14 points wrong, where the locked ff
        corner (low res and cap) reads 0.
-     - None yet; the cause is not found (signoff/pending, crossed-backend-ff-highrc).
+     - The same fault as backend at ss: steps of 225 to 293 ps crossed every latch edge of cells 5
+       and 6, whose edges take 123 ps. At reltol 1e-4 the bench reads 0 wrong there (section 6).
    * - trim codes
      - In the CI run of 3aae32c the trim bench read 0.28, 0.25 and 0.81 LSB at tt, ss and ff
        (0.22, 0.25 and 0.19 in the CI run of e1f7e0f, and 0.22 at tt on 19a3281, which already

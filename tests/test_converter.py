@@ -149,14 +149,14 @@ def test_windows_merge_overlapping_edges_in_either_order():
     backwards = converter.windows(dict(reversed(list(SPREAD.items()))))
     assert spans == backwards
     assert len(spans) == 3
-    half = converter.HALF_WINDOW
-    assert spans[0] == pytest.approx((3.91e-9 - half, 4.14e-9 + half))
-    assert spans[1] == pytest.approx((203.99e-9 - half, 204.14e-9 + half))
-    assert spans[2] == pytest.approx((205.3e-9 - half, 205.4e-9 + half))
+    early, late = converter.EARLY, converter.LATE
+    assert spans[0] == pytest.approx((3.91e-9 - early, 4.14e-9 + late))
+    assert spans[1] == pytest.approx((203.99e-9 - early, 204.14e-9 + late))
+    assert spans[2] == pytest.approx((205.3e-9 - early, 205.4e-9 + late))
 
 
 def test_windows_closer_than_a_grid_step_become_one():
-    late = 10e-9 + 2 * converter.HALF_WINDOW + 0.5 * converter.GRID
+    late = 10e-9 + converter.EARLY + converter.LATE + 0.5 * converter.GRID
     assert len(converter.windows({"a": (10e-9, 10e-9), "b": (late, late)})) == 1
     assert len(converter.windows({"a": (10e-9, 10e-9), "b": (late + 2 * converter.GRID,) * 2})) == 2
 
@@ -197,11 +197,11 @@ def latch_waves(shift=0.0, drop=None, base=EDGES):
 def test_edges_inside_their_windows_pass():
     spans = converter.windows(SPREAD)
     stop = converter.RAMP + CYCLES * converter.PERIOD
-    converter.check_edges(latch_waves(-0.12e-9), spans, VDD, converter.RAMP, stop)
+    converter.check_edges(latch_waves(-0.3e-9), spans, VDD, converter.RAMP, stop)
     converter.check_edges(latch_waves(0.12e-9, base=FINE), spans, VDD, converter.RAMP, stop)
 
 
-@pytest.mark.parametrize("shift, base", [(-0.2e-9, EDGES), (0.2e-9, FINE), (-0.3e-9, EDGES), (0.3e-9, FINE)])
+@pytest.mark.parametrize("shift, base", [(-0.4e-9, EDGES), (0.2e-9, FINE), (-0.5e-9, EDGES), (0.3e-9, FINE)])
 def test_an_edge_near_or_past_a_window_end_fails(shift, base):
     spans = converter.windows(SPREAD)
     with pytest.raises(MeasurementError):
