@@ -38,17 +38,18 @@ RCK  CKS   PH2E 50
 * The offset depends on the latch edge through the reset devices on DP and
 * DN, so the latch is clocked through stage 2's own inverter and six tails.
 * From the 1 ns bench edge it gets 0.37 ns (10 to 90%), against 0.23 ns in
-* stage 2 at ss.
+* stage 2 at ss. The five other comparators stay separate instances, each at
+* its own threshold: one instance of multiplicity 5 regenerates as one and
+* moved every offset by -3.25 to -4.25 mV.
 XCK  PH2E CKL VDD 0 inv wn=2 wp=4
 
 VDDC VDDC  0 {vdd}
 XDUT  INP INN T13 T3  CKL Q  QB  VDDC 0 strongarm wi=2 li=1
-
-* The other five comparators of stage 2 all read their input above their
-* thresholds near this one's trip point, so they are one instance of five
-* times the size at the nearest threshold (+3Vref/8). It loads CKL and kicks
-* the inputs as the five do, at a third of the bench's run time.
-XCMP  INP INN T11 T5  CKL R  RB  VDD  0 strongarm wi=2 li=1 m=5
+XCMP1 INP INN T3  T13 CKL R0 QB1 VDD  0 strongarm wi=2 li=1
+XCMP2 INP INN T5  T11 CKL R1 QB2 VDD  0 strongarm wi=2 li=1
+XCMP3 INP INN T7  T9  CKL R2 QB3 VDD  0 strongarm wi=2 li=1
+XCMP4 INP INN T9  T7  CKL R3 QB4 VDD  0 strongarm wi=2 li=1
+XCMP5 INP INN T11 T5  CKL R4 QB5 VDD  0 strongarm wi=2 li=1
 
 * next stage: two inverters and a bridge on each output
 XNQ1 QO1 Q  0   0   sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
