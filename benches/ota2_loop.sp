@@ -123,8 +123,10 @@ XNETB INNB INPB OUTPB OUTNB CMCB VBNB VBPB VCNB VCPB VSNB VSPB VDD hold_network
 .nodeset v(xneta.lrl)=0 v(xneta.lrh)=0 v(xnetb.lrl)=0 v(xnetb.lrh)=0
 
 * Each operating point goes straight to gmin stepping. The first Newton pass
-* never converges on this deck and only adds its 100 iterations.
-.options noopiter
+* never converges on this deck and only adds its 100 iterations. KLU read
+* every figure of the deck at tt as SPARSE did (one unity frequency moved in
+* its sixth digit) in 71% of the CPU time.
+.options noopiter klu
 
 .control
 set num_threads=1
