@@ -16,13 +16,14 @@ from waspcal.linearity import MeasurementError      # noqa: E402
 CONFIG = "signoff/waspcal.toml"
 # Each run is made with the decks' own solver settings and with the reference
 # settings (reltol 1e-4 without device bypass or edge control), and the two
-# must agree word for word. make trim's boundary ramp at ss (36 points beside
-# the stage-1 thresholds, skewed core) is the run in which chgtol 1e-13 once
-# turned a stage-2 decision.
+# must agree word for word: the trim run at ff and the ramp at every corner.
+# make trim's boundary ramp at ss (36 points beside the stage-1 thresholds,
+# skewed core) is the run in which chgtol 1e-13 once turned a stage-2 decision.
 RUNS = {
     "trim_ff":       ("trim", "ff", {}),
     "ramp_tt":       ("ramp", "tt", {}),
     "ramp_ss":       ("ramp", "ss", {}),
+    "ramp_ff":       ("ramp", "ff", {}),
     "boundaries_ss": ("ramp", "ss", {"WASPCAL_SKEW": "1", "WASPCAL_RAMP": "boundaries"}),
 }
 SOLVERS = ["edge", "reference"]
