@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from waspcal import runcompare                      # noqa: E402
 from waspcal.linearity import MeasurementError      # noqa: E402
 
-CONFIG = "signoff/waspcal.toml"
+CONFIG = "benches/timestep.toml"
 # Each run is made with the decks' own solver settings and with the reference
 # settings (reltol 1e-4 without device bypass or edge control), and the two
 # must agree word for word: the trim run at ff and the ramp at every corner.
