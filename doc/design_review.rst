@@ -216,9 +216,10 @@ Each finding is listed with its failing case, its severity, the fix and its cove
      - A whole-converter run costs about 50 CPU-minutes against 12 planned.
      - major
      - KLU, xtrtol 7 and a 5 ns largest step in every transient deck, the common-mode preset for
-       a shorter lead-in, a shorter ramp tail, and device bypass after a code-for-code check
-       (reltol 3e-3 and 2e-3, and chgtol 1e-13, were refused). A run still costs 17 to 20
-       CPU-minutes on a shared machine, and make test 173 CPU-minutes (CI run of 3aae32c).
+       a shorter lead-in, a shorter ramp tail, and chgtol 3e-14 with edge control after a
+       code-for-code check against reltol 1e-4 (reltol 3e-3 and 2e-3 and chgtol 1e-13 were
+       refused, and device bypass, taken first, was withdrawn under R24). A run costs 25 to 30
+       CPU-minutes, and make test 266 CPU-minutes (CI run of 293e130).
      - each bench's CPU time and the whole CI's total in README.md; the per-run budget is open in
        signoff/pending (run-cost).
    * - R21
@@ -254,11 +255,10 @@ Each finding is listed with its failing case, its severity, the fix and its cove
      - major
      - Each term is measured at ss and held by a row of the project's configuration (skew 5 ns,
        kickback 15 mV, stage-2 comparator offset 12 mV sigma, residue offset 15 mV at three
-       sigma). The residue offset reads 72 mV at three sigma (OTA offset 2.48 mV sigma over the
-       0.103 feedback factor) and stays open in signoff/pending, and so does the stage-2
-       comparator's 15.5 mV sigma at ff. A residue offset moves stage 2's whole input, so it
-       narrows the stage-1 output range (a quarter of it, 18 mV, at the stage-1 input) rather
-       than stage 2's redundancy.
+       sigma). The residue offset reads 76.9 mV at three sigma (CI run of 293e130) and stays
+       open in signoff/pending; R26 books a quarter of it in stage 1's budget, since it moves
+       stage 2's whole input. The stage-2 comparator's 15.5 mV sigma at ff came from a bench that
+       clocked its latch too slowly (R30).
      - aperture_skew, kickback, residue_offset and comparator2_offset rows; decision budget table
        in README.md.
    * - P3
@@ -281,6 +281,21 @@ Each finding is listed with its failing case, its severity, the fix and its cove
        of three switches (a full-scale sine, and 0.6 V and 1.2 V inputs with their plates reset
        across the range) over the whole run. Gate to body is left out.
      - bootstrap_stress row.
+   * - R24
+     - The comparator clocks come through RC delays and make no breakpoint, so at reltol 1e-3 one
+       time step could carry a latch through reset, integration and regeneration: backend read 2
+       of 14 points wrong at ss and 5 at ff, 1.89 V, 85 C with high res and cap, and a longer save
+       list moved the figure. On the whole converter, the trim run at ff read 0.81 LSB where
+       reltol 1e-4 without device bypass read 0.19.
+     - major
+     - backend and decision run at reltol 1e-4. The whole-converter decks run without device
+       bypass, with chgtol 3e-14 and with edge control: breakpoints every 0.1 ns inside a window
+       around each latch clock's rising edges, found from two short clkgen runs in the same bench,
+       with a check in every run that each latch edge falls inside its window.
+     - backend and backend_saves at tt, ss, ff and the four crossed corners (0 wrong points, the
+       same figures with both save lists); make timestep, which compares the trim run at ff and
+       the ramp at tt, ss and ff (and make trim's boundary ramp at ss) with reltol 1e-4 word for
+       word (doc/failures.rst, section 6; README.md, section 4).
    * - R25
      - mdac1 has no loop-break pair at its OTA inputs. Its top plates float in the hold phase, so a
        deck of mdac1 alone finds no valid operating point and cannot hold the outputs at 0 and
@@ -322,6 +337,24 @@ Each finding is listed with its failing case, its severity, the fix and its cove
      - CAL_AVG = 4 is the production setting. The model puts its noise into every calibration
        conversion and judges INL after trim at CAL_AVG = 4, with the CAL_AVG = 0 figure beside it.
      - Not built yet: inl_after_trim row of the model (signoff/pending, model).
+   * - R29
+     - At ff the stage-1 codes carried more than 0.31 LSB that neither quantization nor finite gain
+       explains (C5 -0.5 LSB against -1.31, C4, C6 and C7 +0.5 against 0).
+     - major
+     - Traced to R24: device bypass. Without it, and with edge control, the trim run at ff reads
+       C2 +1.5 and C5 -1.5 LSB and 0 for every other capacitor, the half-LSB quantization of the
+       skewed codes, word for word the run at reltol 1e-4.
+     - error_codes at ff and make timestep's trim run at ff; model_agreement at ff comes with the
+       model (signoff/pending, model).
+   * - R30
+     - comparator2 clocked its latch with a 1 ns edge through 50 ohm, so the minimum-size reset
+       PMOS on DP and DN still conducted as the tail turned on (15.5 mV sigma at ff).
+     - major
+     - comparator2 clocks the latch through stage 2's own clock inverter with its six tails and
+       their reservoirs. It then read 12.1 and 12.5 mV at tt and ss, so the latch NMOS of
+       strongarm.sp grew to W=4 L=0.5; the reset devices stay at minimum size.
+     - comparator2 at 30 samples at tt, ss and ff (README.md, section 2), comparator and
+       decision (kickback) rerun with the new latch.
    * - R31
      - make mc seed 5 held cell 5's output common mode 55 mV below VCM in every amplifying phase,
        10 to 13 sigma of the bias replicas' mismatch.

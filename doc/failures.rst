@@ -224,7 +224,8 @@ whole-converter runs were made cheaper.
 
 A whole-converter run is held to 12 CPU-minutes by the plan. The attempts below were made in turn,
 each on a typical ramp or trim run, and the run cost stays above it (signoff/pending, run-cost).
-Attempts 1, 2, 6 and 7 were adopted; 3, 4 and 5 were refused by the code-for-code check.
+Attempts 1, 2, 6, 8 and 10 stand; 3, 4, 5 and 9 were refused by the code-for-code check, and 7,
+adopted first, was withdrawn when the check against reltol 1e-4 found it (section 6).
 
 .. list-table::
    :header-rows: 1
@@ -296,7 +297,25 @@ Attempts 1, 2, 6 and 7 were adopted; 3, 4 and 5 were refused by the code-for-cod
        runs, about what reltol 1e-3 allows on a 0.9 V node, so a point within 0.16 LSB of a
        raw step can move by one and no other; the start-up figure samples the common modes at
        one instant a cycle, where the cells' common modes cross their 20 mV window within a
-       cycle of each other. Adopted for the whole-converter decks.
+       cycle of each other. Adopted for the whole-converter decks, and withdrawn by attempt 8.
+   * - 8. Edge control without device bypass
+     - The decks without bypass, with breakpoints every 0.1 ns around each latch edge (section
+       6), against the reference settings: the ramp at tt and ss and the trim run at ff on
+       commit e4a19de, then the typical ramp on the decks of 470ce53 with and without the edge
+       control.
+     - Every raw word, calibration conversion and code agreed with the reference on e4a19de.
+       The typical ramp cost 32.0 CPU-minutes with edge control and 31.6 without it (with
+       bypass and edge control, 18 to 20), and the reference runs cost about twice as much.
+       Adopted: the cost of a run without bypass is that of a run whose decisions are the
+       circuit's.
+   * - 9. chgtol 1e-13 without bypass
+     - Attempt 8 with chgtol 1e-13.
+     - The ramp at ss moved one raw word (section 6). Refused.
+   * - 10. chgtol 3e-14 without bypass
+     - Attempt 8 with chgtol 3e-14, on the decks of 470ce53.
+     - The typical ramp kept all 21 raw words and codes of the reference in 25.3 CPU-minutes
+       against 32.0 with the default charge tolerance. Adopted; make timestep checks it on the
+       trim run at ff and the ramp at tt, ss and ff (README.md, section 4).
 
 Before attempt 5, reltol 1e-3 leaves a tolerance near 0.9 mV on nodes at 0.9 V, close to one LSB, and the
 comparator decisions and the stage-1 residue need all of it. A profile of the typical ramp deck cut
@@ -731,9 +750,9 @@ The notes below were met while each block was taken to its limits at the corners
        12 mV. Longer pairs trade one for the other at a near-constant sigma times root kick:
        L=1 read 10.7 mV and 26.4 mV, L=2 7.9 mV and 49.3 mV (250 fF reservoirs, kick at ss).
      - An L=1 pair with 895 fF reservoirs (588 fF left 16.7 mV): 12.7 mV of kick at ss, and
-       10.5, 11.0 and 15.5 mV sigma at ss, tt and ff. The ff figure is open in signoff/pending.
-       The reservoirs load stage 1, whose settle1 figure at ss and 85 C went from 0.0019% to
-       0.033% in the bench of the time.
+       10.5, 11.0 and 15.5 mV sigma at ss, tt and ff. The ff figure came from a bench that
+       clocked the latch too slowly (section 6). The reservoirs load stage 1, whose settle1
+       figure at ss and 85 C went from 0.0019% to 0.033% in the bench of the time.
    * - stage2 comparator threshold
      - At its outermost threshold (+375 mV) the stage-2 comparator moves by about 1.4 mV a mV of
        input common mode: at ss it read +40 mV at 0.86 V and -30 mV at 0.92 V, and 22 of 60 runs
@@ -745,8 +764,9 @@ The notes below were met while each block was taken to its limits at the corners
      - The stage-1 OTA offset reads 2.37, 2.48 and 2.34 mV sigma at tt, ss and ff (30 samples),
        and the hold-phase feedback factor of 0.103 carries it to the residue as 72 mV at three
        sigma at ss, against the 15 mV that the plan's budget gives it.
-     - None yet (signoff/pending). A bigger input pair cannot reach 15 mV in any area that stage
-       1 can drive. Storing the offset on the top plates in the sampling phase would, but it
+     - The booster mirrors grew (section 6), which took the OTA offset to 2.36 mV sigma. The row
+       stays open (signoff/pending). A bigger input pair cannot reach 15 mV in any area that
+       stage 1 can drive. Storing the offset on the top plates in the sampling phase would, but it
        changes the stage-1 architecture.
    * - settle1 bench
      - The bench tied RSTN high, so the common-mode preset never acted. It stepped in the fifth
@@ -797,5 +817,103 @@ The notes below were met while each block was taken to its limits at the corners
        read 0.69 LSB with codes again scattered by half an LSB, so neither group of loop switches
        alone is the cause. With CAL_AVG = 0 every code is one conversion's difference at
        half-LSB resolution, so a shift of a quarter LSB in a residue moves a code by half an LSB.
-     - Not found yet. The row is still met (0.81 against 1 LSB).
+     - Device bypass (section 6). Without it the trim run at ff reads C2 +1.5 and C5 -1.5 LSB and
+       0 for every other capacitor (0.19 LSB), word for word the run at reltol 1e-4.
 
+
+6. Decisions by the circuit, and the stage-1 core before it is drawn
+=====================================================================
+
+The notes below come from the third review of the design (doc/design_review.rst, R24 to R30) and
+the runs made to settle it. The comparator clocks come out of clkgen's RC delay lines, so their
+edges are no breakpoints of the simulator, and one time step can carry a latch through reset,
+integration and regeneration at once. Every whole-converter figure below compares the decks'
+settings with the reference settings (reltol 1e-4 without device bypass or edge control), raw word
+for raw word, with `make timestep` or the runs that built it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block or run
+     - Cause
+     - Fix
+   * - backend and decision
+     - At reltol 1e-3 one time step crossed a latch edge whole: 2 of 14 points wrong at ss and 5
+       at ff, 1.89 V, 85 C with high res and cap (steps of 225 to 293 ps against a 123 ps edge),
+       and a longer save list moved the figure, which a sound run does not.
+     - Both benches run at reltol 1e-4. On the merged design (commit 55f67ae, whose circuits
+       are those of 470ce53) backend read 0 wrong points at tt, ss and ff and at ss_hot, ff_low,
+       ss_lowrc and ff_highrc, with its own save list and with 43 more vectors saved
+       (backend_saves), every figure the same in both.
+   * - trim at ff, device bypass
+     - With device bypass (commit 20ca1ae) the trim run at ff read C2 +1.5, C5 -1.0 and C6 and
+       C7 +0.5 LSB, where the reference read C2 +1.5 and C5 -1.5 and 0 for every other capacitor
+       (0.19 LSB), and the typical ramp moved 3 raw words, 2 codes by one LSB, though both runs
+       placed breakpoints ahead of every latch edge. Short runs at ff put the stage-1 output at its
+       sampling instants 0.85 mV rms and 1.43 mV at most from the same run without bypass: a
+       bypassed device keeps its old currents while its terminals move by less than the
+       tolerance, and the stage-1 residue needs all of its 0.9 mV. Turning bypass off a few
+       nanoseconds ahead of each latch edge left the same error, since it is made in the
+       settling before.
+     - Device bypass is off in every whole-converter deck (run cost, section 3, attempt 8).
+   * - latch edges at reltol 1e-3
+     - At reltol 1e-3 the latch edges come through the delay lines earlier than at reltol 1e-4,
+       and by an amount that changes from cycle to cycle: in make timestep's runs the clocks
+       that PH2E drives (those of stage 2 and cells 4 and 6) came 9 to 323 ps early against the reference
+       run, the others up to 273 ps, so a window set around one run's edges can miss another's.
+     - Edge control (benches/converter.py). Two short runs of clkgen alone, with the decks'
+       5 ns largest step and with 0.1 ns, give each latch clock's rising edges; the window of
+       each runs from 0.45 ns before the earlier to 0.25 ns after the later, and a PWL source
+       places a breakpoint every 0.1 ns inside every window. Every run reads its latch clocks
+       back and fails unless each rise lies at least 0.1 ns inside a window. In make timestep's
+       ramps at tt, ss and ff and trim run at ff, no step across a latch clock's midpoint after
+       the first 0.7 us exceeds 32 ps (11 ps in the reference runs), against 225 to 293 ps in
+       backend at reltol 1e-3.
+   * - chgtol 1e-13 without bypass
+     - With edge control and chgtol 1e-13 the ramp at tt and the trim run at ff agreed word for
+       word, but the ramp at ss moved the raw word at +0.3 V (the same code, 768): the flash
+       input sat 1.87 mV from its threshold in the reference run and 11.67 mV in this one.
+     - Refused. The decks keep chgtol 3e-14 (section 3, attempt 10).
+   * - stage-2 comparator bench
+     - The bench drove CLK with a 1 ns edge through 50 ohm, where stage 2 drives its
+       comparators through its own inverter at about 0.23 ns at ss, so the minimum-size reset
+       PMOS on DP and DN still conducted as the tail turned on: 15.5 mV sigma at ff against the
+       specification's 12 mV.
+     - comparator2 clocks the latch from a 1 ns PH2E through stage 2's own clock inverter
+       (W=2, W=4) with the five other comparators' tails and their 895 fF reservoirs on its
+       output. It then read 12.10 and 11.63 mV (tt), 12.48 and 11.77 mV (ss) and 11.26 and
+       10.96 mV (ff) at 0.89 and 0.91 V of common mode, 30 samples. The latch NMOS of
+       strongarm.sp grew from W=2 L=0.3 to W=4 L=0.5 (its term from 5.2 to 2.7 mV at ss), and
+       the bench reads 10.22 and 9.80 mV (tt), 10.79 and 10.20 mV (ss) and 9.19 and 8.92 mV
+       (ff) on commit 23cf633. The reset devices stay at minimum size (1.4 mV at tt), since
+       growing them only adds clock load. The stage-1 output's kick as stage 2 latches reads
+       12.3 mV at ss (CI run of 293e130), within its 15 mV.
+   * - stage-2 comparator bench, companions
+     - A bench whose five companion comparators were lumped into one instance of multiplicity
+       5 would save four latches a run, but it moved every offset by -3.25 to -4.25 mV: one
+       instance at one threshold regenerates as one latch, where the five decide at five
+       thresholds with five overdrives and kick the inputs at five instants.
+     - Refused; the bench keeps six separate comparators.
+   * - stage-1 OTA, booster mirrors
+     - The mirrors of the PMOS-cascode boosters (NMOS 0.42/0.5 in ota_fc_boostp) gave 11.8% of
+       the stage-1 OTA's offset variance at ss, at no gain in feedback factor.
+     - W=1 L=1 mirrors: their share fell to 1.1%, the OTA offset from 2.479 to 2.362 mV sigma
+       and residue_offset from 79.58 to 76.87 mV at ss (30 samples). The booster loop margin is
+       72.9 degrees at worst, and the feedback factor stays at about 0.100.
+   * - stage-1 top plates
+     - mdac1 held 18 fF of wiring on each top plate and ota1_loop 50 fF, where a drawn array
+       will carry 50 to 70 fF a summing node, so the schematic's figures were better than the
+       drawn core's will be.
+     - 60 fF a top plate in mdac1 (CPTOPP, CPTOPN) and 2 fF a summing node in stage1 (the
+       loop-break pair, CPSUM); ota1_loop carries the same 62 fF, and hold_loop and settle1
+       instantiate mdac1. settle1 reads 0.0003 and 0.0114% (tt), 0.0193 and 0.0487% (ss) and
+       0.0035 and 0.0017% (ff) at 0 and 85 C (CI run of 293e130).
+
+`make timestep` on commit 470ce53, whose whole-converter decks are those of the CI run of 293e130,
+compared the decks' settings with the reference settings on the trim run at ff (22 calibration
+conversions, each raw word and value, and 16 codes) and on the ramp at tt, ss and ff (21 codes and
+raw words each): none differed (README.md, section 4). make trim's boundary ramp at ss (36 codes
+and raw words, skewed core) agreed as well; its reference run first stopped at the benches'
+100-minute time-out with eleven runs sharing the machine, and was made again through
+benches/timestep.toml, which triples every time-out.

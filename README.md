@@ -32,6 +32,10 @@ refresh leaves its outputs on that edge, before the stage-2 comparators kick the
 stage ties its CMFB control to its bias level in the output-reset phase, so the output common mode
 starts at VCM.
 
+The stage-1 core (mdac1) brings its top plates (TOPP, TOPN) and its OTA inputs (SUMP, SUMN) out as
+a loop-break pair, which stage 1 joins, so that the core's hold-phase loop can be broken at its own
+ports once it is drawn.
+
 The stage-1 input switches are bootstrapped. Each step of a switch waits in logic on the one
 before, so the bottom plate never meets IN and VSS at once and no device sees more than 1.98 V
 between any two of its gate, source and drain. The switches inside each hold-phase loop of stage 2
@@ -43,78 +47,94 @@ stage-2 comparators carry 895 fF reservoirs on the stage-1 outputs against their
 Every figure below comes from the schematic (transistor-level SPICE subcircuits with estimated wire
 and bottom-plate loads). Nothing is drawn or extracted yet, and the real-number model is not built
 yet. The run named is `signoff run signoff/waspcal.toml` in `make test` on a fresh clone of commit
-3aae32c with an empty HOME ("CI run"), at the corners tt (1.80 V, 27 C), ss (1.71 V, 0 C, high res
-and cap) and ff (1.89 V, 85 C, low res and cap), with the loop and settling rows also at 0 and
-85 C. The table gives each row's worst figure at each corner. The last six rows are the
-project's own, with limits from the plan's budgets.
+293e130 with an empty HOME ("CI run"; later commits changed make timestep's configuration, the docs
+and signoff/pending only), at the corners tt (1.80 V, 27 C), ss (1.71 V, 0 C, high res and cap) and
+ff (1.89 V, 85 C, low res and cap), with the loop and settling rows also at 0 and 85 C. The table
+gives each row's worst figure at each corner. The last six rows are the project's own, with limits
+from the plan's budgets.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| ota1_gain, stage-1 OTA DC gain in its loop (dB) | 66 min | 91.7 (85 C) | 87.2 (85 C) | 93.9 (85 C) | met |
-| ota1_phase_margin (deg, lowest of main and booster loops) | 60 min | 79.7 (0 C) | 81.0 (0 C) | 77.3 (0 C) | met |
+| ota1_gain, stage-1 OTA DC gain in its loop (dB) | 66 min | 92.9 (85 C) | 89.0 (85 C) | 94.7 (85 C) | met |
+| ota1_phase_margin (deg, lowest of main and booster loops) | 60 min | 76.0 (0 C) | 79.0 (0 C) | 72.9 (0 C) | met |
 | ota1_cm_phase_margin (deg) | 45 min | 83.4 | 77.5 | 85.9 | met |
-| ota2_phase_margin, ota2_cm_phase_margin (deg) | 60, 45 min | 80.2, 85.8 | 81.4, 84.0 | 78.7, 84.2 | met |
-| ota3_phase_margin, ota3_cm_phase_margin (deg) | 60, 45 min | 80.2, 88.2 | 81.5, 90.1 | 78.7, 86.4 | met |
-| settling, stage-1 residue 180 ns after a full-scale step (% of FS) | 0.1 max | 0.0077 (85 C) | 0.041 (85 C) | 0.0036 (0 C) | met |
-| comparator_offset, sigma of 30 samples (mV) | 12 max | 8.59 | (8.19) | (10.5) | met |
-| error_codes, stage-1 codes against the netlist's capacitors (LSB) | 1 max | 0.28 | 0.25 | 0.81 | met |
-| function_typical, ramp error from the best-fit line (LSB) | 1 max | 0.61 | | | met |
-| function (LSB) | 1.5 max | 0.61 | 0.54 | 0.60 | met |
+| ota2_phase_margin, ota2_cm_phase_margin (deg) | 60, 45 min | 76.6, 85.8 | 79.1, 84.0 | 75.0, 84.2 | met |
+| ota3_phase_margin, ota3_cm_phase_margin (deg) | 60, 45 min | 76.5, 88.2 | 79.0, 90.1 | 74.9, 86.4 | met |
+| settling, stage-1 residue 180 ns after a full-scale step (% of FS) | 0.1 max | 0.011 (85 C) | 0.049 (85 C) | 0.0035 (0 C) | met |
+| comparator_offset, sigma of 30 samples (mV) | 12 max | 7.98 | (7.79) | (9.67) | met |
+| error_codes, stage-1 codes against the netlist's capacitors (LSB) | 1 max | 0.22 | 0.25 | 0.19 | met |
+| function_typical, ramp error from the best-fit line (LSB) | 1 max | 0.50 | | | met |
+| function (LSB) | 1.5 max | 0.50 | 0.53 | 0.50 | met |
 | subranges visited by the ramp | 7 min | 7 | 7 | 7 | met |
-| startup (cycles) | 10 max | 2 | 4 | 2 | met |
+| startup (cycles) | 10 max | 2 | 2 | 2 | met |
 | power at 1.8 V and 27 C (mW) | 4.5 max | 1.02 | | | met |
 | model_agreement, inl_after_trim, sndr, sfdr | | | | | model not built |
 | logic_bench, logic_reset, flow rows | | | | | not built as signoff benches |
 | bootstrap_stress, largest terminal voltage of a bootstrap device (V) | 1.98 max | 1.86 (0 C) | 1.85 (0 C) | 1.95 (85 C) | met |
 | clock_gap, smallest non-overlap gap (ns) | 3 min | 4.72 (0 C) | 6.27 (0 C) | 3.53 (0 C) | met |
 | aperture_skew, stage-1 array sample to comparator latch (ns) | 5 max | | 4.56 | | met |
-| kickback, stage-1 output step as stage 2 latches (mV) | 15 max | | 12.8 | | met |
-| residue_offset, stage-1 OTA offset on the residue, three sigma (mV) | 15 max | | 77.4 | | missed, pending |
-| comparator2_offset, stage-2 comparator, sigma of 30 samples (mV) | 12 max | | 10.5 | | met |
+| kickback, stage-1 output step as stage 2 latches (mV) | 15 max | | 12.3 | | met |
+| residue_offset, stage-1 OTA offset on the residue, three sigma (mV) | 15 max | | 76.9 | | missed, pending |
+| comparator2_offset, stage-2 comparator, sigma of 30 samples (mV) | 12 max | (10.22) | 10.79 | (9.19) | met |
 
 Outside signoff, `bash tests/logic/run.sh` passes 60 of 60 checks of the logic in the CI run (the
 reset test with no unknown output, the phase-aware control timing and the guard conversions
-included), and pytest passes 310 of 310 tests of waspcal/ and the benches. Both planted faults (the
+included), and pytest passes 333 of 333 tests of waspcal/ and the benches. Both planted faults (the
 stage-1 OTA cascode slip and the racing stage-2 controls) were caught. The CI run ended with exit 0
-and SIGNOFF OPEN, every failed item standing on signoff/pending.
+and SIGNOFF OPEN (20 of 29 items of spec passed), every failed item standing on signoff/pending.
 
-The locked comparator row runs its 30 samples at tt only. The figures in brackets are the same 30
-samples at ss and ff, run with `signoff sim signoff/waspcal.toml comparator --corner ss --samples
-30` (and ff) on the comparator deck of commit 80504fa, whose stage-1 comparator is that of the CI
-run.
+The locked comparator rows run their 30 samples at one corner each (the stage-1 comparator at tt,
+the stage-2 comparator at ss, at input common modes of 0.89 and 0.91 V). The figures in brackets are
+the same 30 samples at the other corners, run with `signoff sim signoff/waspcal.toml comparator2
+comparator --corner tt,ss,ff --samples 30` on commit 23cf633, whose comparators and benches are
+those of the CI run: the stage-1 comparator read 7.98, 7.79 and 9.67 mV and the stage-2 comparator
+10.22 and 9.80 (tt), 10.79 and 10.20 (ss) and 9.19 and 8.92 mV (ff) at the two common modes. The
+stage-2 comparator's bench now clocks the latch through stage 2's own clock inverter with the five
+other comparators on the same clock; with a 1 ns edge through 50 ohm it read 15.5 mV at ff
+(doc/failures.rst, section 6). In the same runs the stage-1 comparator kicked its ladder taps by 0.41 to 0.48 mV at ss
+and the stage-2 comparator decided within 1.91 to 2.26 ns at ss, 1 mV from its trip point.
 
-The common-mode preset, which ties each stage's CMFB control to its bias level while RST_N is low,
-took the start-up figure from 6 cycles at every corner (the first cut's CI run, recorded on commit
-5ae0c4d) to 2, 4 and 2 cycles at tt, ss and ff.
+The stage-1 core's own loop, held by hold_loop (mdac1 alone, broken at its TOPP/SUMP and TOPN/SUMN
+ports, at the switches' hold-phase gate levels and loaded as stage 1 loads it), agrees with
+ota1_loop at every corner and temperature (`signoff sim signoff/waspcal.toml hold_loop ota1_loop
+--corner tt,ss,ff --at temp=0,85` on commit e2cbad3, whose circuits are those of the CI run). No row
+of this configuration names it; it becomes the row of the drawn core's configuration.
 
-The stage-1 codes of the trim bench came out further from their netlist values than in the CI run
-of e1f7e0f (0.22, 0.25 and 0.19 LSB): C5 read -1.0 at tt and ss, and at ff C5 read -0.5 and C4, C6
-and C7 +0.5 LSB, where 0 was due. Between the two runs the stage-2 comparators, the bootstrap
-switch and the loop switches of stage 2 and the cells changed, and device bypass was taken. The
-trim run at tt on commit 19a3281, which had the new comparators and bootstrap switch, still read
-0.22 LSB, and two runs at ff with either group of loop switches back at its old size read 0.69 LSB,
-so no single change is the cause yet (doc/failures.rst, section 5).
+| figure | bench | tt, 0 C | tt, 85 C | ss, 0 C | ss, 85 C | ff, 0 C | ff, 85 C |
+|---|---|---|---|---|---|---|---|
+| DC gain in the loop, lowest of 0 and plus or minus 0.6 V (dB) | hold_loop | 94.06 | 92.91 | 90.66 | 89.01 | 96.05 | 94.67 |
+| the same (dB) | ota1_loop | 94.06 | 92.92 | 90.67 | 89.02 | 96.06 | 94.67 |
+| main loop phase margin (deg) | hold_loop | 90.1 | 89.8 | 90.5 | 90.0 | 89.9 | 89.6 |
+| the same (deg) | ota1_loop | 89.4 | 89.3 | 89.5 | 89.3 | 89.4 | 89.2 |
+| unity-gain frequency (MHz) | hold_loop | 6.72 | 5.68 | 6.09 | 5.09 | 7.50 | 6.33 |
+| the same (MHz) | ota1_loop | 6.91 | 5.86 | 6.26 | 5.25 | 7.73 | 6.55 |
 
-The benches also print figures that no locked row judges, listed below from the CI run of 3aae32c.
+The stage-1 codes of the trim bench now read +1.5 and -1.5 LSB for C2 and C5 at tt and ff, +1.0
+and -1.5 LSB at ss, and 0 for every other capacitor of stages 1 and 2. In the CI run of 3aae32c,
+with device bypass, C5 read -0.5 and C4, C6 and C7 +0.5 LSB at ff; bypass was the cause, and the
+decks no longer use it (section 4).
+
+The benches also print figures that no locked row judges, listed below from the CI run.
 
 | figure | bench | tt | ss | ff |
 |---|---|---|---|---|
-| stage-1 codes of C2 and C5, measured (LSB) | trim | +1.5, -1.0 | +1.0, -1.0 | +1.5, -0.5 |
+| stage-1 codes of C2 and C5, measured (LSB) | trim | +1.5, -1.5 | +1.0, -1.5 | +1.5, -1.5 |
 | the same, from the netlist's capacitors (LSB) | trim | +1.28, -1.28 | +1.25, -1.25 | +1.31, -1.31 |
 | stage2_max_error_lsb, stage-2 codes against their netlist values | trim | 0 | 0 | 0 |
-| largest top-plate difference as the plates open, stages 1 to 6 (mV) | ramp | 1.12 | 0.86 | 0.33 |
-| largest output difference as the output reset ends, stages 1 to 6 (mV) | ramp | 3.32 | 6.78 | 1.32 |
+| largest top-plate difference as the plates open, stages 1 to 6 (mV) | ramp | 0.36 | 0.10 | 0.40 |
+| largest output difference as the output reset ends, stages 1 to 6 (mV) | ramp | 2.12 | 3.75 | 1.34 |
 
 The two reset figures are the largest over stages 1 to 6, taken over the conversions only, as the
-CI run printed them. Every stage-1 code comes in steps of
-half an LSB, because CAL_AVG = 0 averages nothing and the back end resolves half an LSB.
+CI run printed them. Every stage-1 code comes in steps of half an LSB, because CAL_AVG = 0 averages
+nothing and the back end resolves half an LSB.
 
-Two block benches print figures that no locked row names, so `signoff run` does not run them. They
-were run with `signoff sim` at every corner on commit 896dfd3, which holds the loop switches of
-this design: backend (cell 5 driving cell 6 and the flash at fourteen known residues) read 0, 2
-and 0 wrong points at tt, ss and ff (signoff/pending, backend-timestep), and vcm_gates put every
-plain VCM reset at 11.0 ns or less and every switch inside a hold-phase loop at 0.635 ns or less
-at ss, 1.71 V and 0 C.
+Two block benches print figures that no locked row names, so `signoff run` does not run them.
+backend (cell 5 driving cell 6 and the flash at fourteen known residues, at reltol 1e-4) read 0
+wrong points at tt, ss and ff and at the four crossed corners of section 2.3, with its own save list
+and with 43 more vectors saved (backend_saves), every figure the same in both (`signoff sim` on
+commit 55f67ae, whose circuits are those of the CI run). vcm_gates put every plain VCM reset at
+11.0 ns or less and every switch inside a hold-phase loop at 0.635 ns or less at ss, 1.71 V and
+0 C (commit 896dfd3, whose switches are those of the CI run).
 
 The corrected code's transitions sit exactly 0.25 LSB below their ideal places. With the flash
 thresholds half a step up, the flash's step edges fall a quarter LSB either side of every ideal
@@ -123,38 +143,51 @@ each of eight transitions there).
 
 ### 2.1 Decision budget
 
-The redundancy of stages 1 and 2 is plus or minus 75 mV at each stage's input, and the plan spends
-60 mV of it on each stage at ss. The terms below were measured at ss with `signoff sim`: the
-comparator offsets from 30 mismatch samples (the stage-1 comparator on commit 80504fa, the stage-2
-comparator at its outermost threshold at input common modes of 0.89 and 0.91 V on commit 80504fa),
-the skew and the kick from the decision bench on commit 19a3281, the settling from settle1 at ss
-and 85 C on commit 793c467, and the residue offset from the stage-1 OTA's offset in its DC loop
-(30 samples, commit 80504fa) over the hold-phase feedback factor of 0.103. The CI run of 3aae32c
-read the same skew, kick and stage-2 comparator offset within 0.1 mV.
+The redundancy of stages 1 and 2 is plus or minus 75 mV at each stage's input. The plan spends 68 mV
+of it on stage 1 and 44 mV on stage 2 at ss, and states the converter's offset apart. The terms below
+were measured at ss: the comparator offsets from 30 mismatch samples (`signoff sim` on commit
+23cf633, the stage-2 comparator at its outermost threshold at input common modes of 0.89 and
+0.91 V), the skew, the kick on the stage-1 output and the residue offset from the CI run, the kick
+on the ladder taps from the stage-1 comparator bench of the same `signoff sim` run, and the settling
+from settle1 at ss and 85 C in the CI run (0.049% of the 1.2 V full scale).
 
-| term at ss (mV) | stage 1 budget | stage 1 measured | stage 2 budget | stage 2 measured |
+| term at ss (mV) | stage 1 plan | stage 1 measured | stage 2 plan | stage 2 measured |
 |---|---|---|---|---|
-| comparator offset, three sigma | 24 | 24.6 (8.19 sigma) | 24 | 31.4 (10.46 sigma) |
-| aperture skew at 4 V/us | 20 (5 ns) | 18.3 (4.57 ns) | | |
-| kickback | 15 | 0.5 (on the ladder taps) | 15 | 12.7 (on the stage-1 output) |
-| stage-1 residue offset, three sigma | | | 15 | 72 |
-| settling of the stage-1 residue | | | 5 | 0.4 |
-| sum | 60 | 43.4 | 60 | 44.5 without the residue offset, 116.5 with it |
+| comparator offset, three sigma | 24 | 23.4 (7.79 sigma) | 24 | 32.4 (10.79 sigma) |
+| aperture skew at 4 V/us | 20 (5 ns) | 18.2 (4.56 ns) | | |
+| kickback | 5 (on the ladder taps) | 0.5 (on the ladder taps) | 15 (on the stage-1 output) | 12.3 |
+| a quarter of the stage-1 residue offset at three sigma | 19 | 19.2 (76.9 / 4) | | |
+| settling of the stage-1 residue | | | 5 | 0.6 |
+| sum | 68 | 61.3 | 44 | 45.3 |
+| left of the 75 mV redundancy | 7 | 13.7 | 31 | 29.7 |
 
 The skew runs from the array's sampling instant (the top plates opening on PH1E, less the array's
-2.56 ns lag behind the source) to the comparators' latch (PH1B rising, less the input pins' lag). The
+2.43 ns lag behind the source) to the comparators' latch (PH1B rising, less the input pins' lag). The
 stage-1 comparators read the input pins, which a 50 ohm source drives, so their kick is read on the
-ladder taps that they share. The stage-2 comparator's offset sigma is 11.0 mV at tt and 15.5 mV at
-ff (open in signoff/pending), and its outermost threshold moves by about 1.4 mV for each mV of
-input common mode; the stage-1 output sits at 0.898 V when they latch. The stage-1 residue offset
-is far over its budget (signoff/pending). It moves the whole stage-2 input, so it takes nothing
-from stage 2's redundancy; it takes its own size from the stage-1 output range instead, 18 mV at
-three sigma at the stage-1 input, which with the 43.4 mV above leaves 13.6 mV of the 75 mV.
+ladder taps that they share. The residue offset (the stage-1 OTA offset over the hold-phase feedback
+factor) moves the whole stage-2 input, so it takes nothing from stage 2's redundancy. It moves the
+stage-1 residue against the stage-1 thresholds, and a quarter of it, referred to the stage-1 input,
+stands in stage 1's line. At the end subranges there is no redundancy to take it, so it narrows the
+input range at one end instead: that is the converter offset, which the plan states apart and the
+model will give over its mismatch seeds (signoff/pending, model and mc-offset). The row itself
+stays missed at 76.9 mV against 15 (signoff/pending). The mirrors of the stage-1 OTA's PMOS-cascode
+boosters grew from 0.42/0.5 to W=1 L=1, which took their share of the OTA's offset variance at ss
+from 11.8% to 1.1%, the OTA offset from 2.48 to 2.36 mV sigma and residue_offset from 79.6 to
+76.9 mV (30 samples each, the first on the same core with the old mirrors, the second in the CI
+run), at the same feedback factor of about 0.100. Offset storage on the top plates in the sampling
+phase would reach 15 mV, but it changes the stage-1 architecture and is not taken.
+
+Stage 1 is within its 68 mV. Stage 2 reads 45.3 mV against the plan's 44 mV, because its
+comparator's offset (10.79 mV sigma at ss) meets the specification's 12 mV but not the plan's
+design figure of 8 mV; 29.7 mV of its redundancy is left (signoff/pending, decision-budget-stage2).
+The stage-2 comparator's outermost threshold moves by about 1.4 mV for each mV of input common mode,
+and the stage-1 output sits at 0.898 V when they latch.
 
 ### 2.2 Corners and mismatch
 
-`make corners` and `make mc` repeat the ramp outside CI. Both were run on commit 6bd8b0d (the design
-and settings of section 2), each run sharing the machine with eight others.
+`make corners` and `make mc` repeat the ramp outside CI. Both were run on commit 6bd8b0d, an earlier
+design with device bypass in the decks, each run sharing the machine with eight others; they have not
+been repeated on the design of section 2 (the CI run repeats the corners).
 
 | run | max error (LSB) | subranges | start-up (cycles) | power (mW) |
 |---|---|---|---|---|
@@ -181,28 +214,34 @@ corner runs took 62.5 CPU-minutes and the five seeds 109.7.
 ss_hot (ss, 1.71 V, 85 C, high res and cap), ff_low (ff, 1.71 V, 85 C, low res and cap), ss_lowrc
 (ss, 1.71 V, 0 C, low res and cap) and ff_highrc (ff, 1.89 V, 85 C, high res and cap). Rows that
 list temperatures run at 0 and 85 C at each, and rows with mismatch samples ran 5 samples. The
-benches of ota1_loop, comparator, comparator2, bootstrap_track, clkgen_gap and residue_offset ran on
-commit 793c467, those of ota2_loop, ota3_loop, vcm_gates, backend and settle1 on commit 3aae32c,
-with `signoff sim benches/crossed.toml`.
+benches of the blocks that changed with the stage-1 core, the booster mirrors and the latch
+(ota1_loop, ota2_loop, ota3_loop, settle1, comparator, comparator2 and residue_offset) ran on commit
+e2cbad3, whose circuits are those of the CI run, with `signoff sim benches/crossed.toml ...
+--corner ss_hot,ff_low,ss_lowrc,ff_highrc --samples 5` (266.6 CPU-minutes, 39.8 minutes of wall
+time on 7 cores). bootstrap_track and clkgen_gap ran on commit 793c467 and vcm_gates on 3aae32c,
+whose switches and clock generator are those of the CI run; backend ran on 55f67ae.
 
 | figure | limit | ss_hot | ff_low | ss_lowrc | ff_highrc |
 |---|---|---|---|---|---|
-| ota1 gain, lowest (dB) | 66 min | 87.2 | 86.9 | 87.2 | 93.9 |
-| ota1, ota2, ota3 phase margin, lowest (deg) | 60 min | 81.0, 82.0, 82.0 | 77.7, 79.1, 79.0 | 81.0, 81.4, 81.4 | 77.3, 78.8, 78.8 |
-| ota1, ota2, ota3 common-mode margin (deg) | 45 min | 79.6, 86.9, 89.8 | 84.8, 84.7, 86.7 | 74.9, 82.4, 88.3 | 85.8, 85.2, 87.3 |
-| settling, worst of 0 and 85 C (% of FS) | 0.1 max | 0.041 | 0.0036 | 0.0026 | 0.019 |
-| stage-1 comparator offset, 5 samples (mV sigma) | 12 max | 8.8 | 10.9 | 8.2 | 11.7 |
-| stage-2 comparator offset, 5 samples (mV sigma) | 12 max | 11.1 | 16.1 | 10.5 | 17.9 |
-| residue offset, 5 samples (mV, larger of mean plus and minus three sigma) | 15 max | 55.3 | 43.5 | 58.7 | 43.7 |
+| ota1 gain, lowest (dB) | 66 min | 89.0 | 87.9 | 89.0 | 94.7 |
+| ota1, ota2, ota3 phase margin, lowest (deg) | 60 min | 79.0, 79.6, 79.5 | 73.5, 75.5, 75.4 | 79.0, 79.1, 79.0 | 72.9, 75.0, 74.9 |
+| ota1, ota2, ota3 common-mode margin (deg) | 45 min | 79.7, 86.9, 89.8 | 84.8, 84.7, 86.7 | 74.9, 82.4, 88.2 | 85.9, 85.2, 87.3 |
+| settling, worst of 0 and 85 C (% of FS) | 0.1 max | 0.049 | 0.0034 | 0.0024 | 0.025 |
+| stage-1 comparator offset, 5 samples (mV sigma) | 12 max | 8.1 | 10.1 | 7.8 | 11.1 |
+| stage-2 comparator offset, 5 samples, worse of 0.89 and 0.91 V (mV sigma) | 12 max | 7.2 | 7.3 | 8.2 | 6.7 |
+| residue offset, 5 samples (mV, larger of mean plus and minus three sigma) | 15 max | 48.5 | 38.5 | 50.5 | 38.8 |
 | bootstrap stress (V) | 1.98 max | 1.85 | 1.77 | 1.84 | 1.95 |
 | clock gap (ns) | 3 min | 6.27 | 3.77 | 4.18 | 5.61 |
 | largest plain VCM reset, loop switch R x C (ns) | 15, 0.64 max | 2.29, 0.63 | 0.82, 0.28 | 9.27, 0.47 | 0.54, 0.34 |
-| backend wrong points of 14 | 0 | 0 | 0 | 0 | 5 |
+| backend wrong points of 14, reltol 1e-3 (3aae32c) | 0 | 0 | 0 | 0 | 5 |
+| backend and backend_saves wrong points of 14, reltol 1e-4 (55f67ae) | 0 | 0 | 0 | 0 | 0 |
 
-Every block worked at every crossed corner except the back end at ff_highrc, where backend read 5
-of 14 points wrong; its cause is not found yet (signoff/pending). The stage-2 comparator and the
-residue offset miss their rows there as at the locked corners, and the stage-2 comparator's 16.1
-and 17.9 mV at the two fast corners (5 samples) agree with its 15.5 mV at ff (30 samples).
+Every block worked at every crossed corner. At reltol 1e-3 backend read 5 of 14 points wrong at
+ff_highrc, where one time step crossed a latch edge whole; at reltol 1e-4, which it now runs at,
+it reads 0 at every crossed corner with either save list (`signoff sim benches/crossed.toml
+backend backend_saves --corner ss_hot,ff_low,ss_lowrc,ff_highrc`). The residue offset misses its
+row there as at the locked corners. Five samples give a sigma only to about a third; the stage-2
+comparator's 30-sample figures at the locked corners are those of section 2.
 
 ## 3. Calibration and trim
 
@@ -216,7 +255,7 @@ an LSB, with one slope over all points and an offset for each subrange; on an id
 reads every jump within 0.0015 LSB (tests/test_trim_jumps.py), where three points a subrange left
 up to 0.49 LSB. The calibration and the untrimmed ramp run at the same time.
 
-Its run (`make trim CORNER=ss` at commit e1f7e0f, the design and settings of the CI run) wrote the
+Its run (`make trim CORNER=ss` at commit e1f7e0f, an earlier design with device bypass) wrote the
 codes +1.5 LSB for C2 and -1.5 LSB for C5 and 0 for every other capacitor (the netlist's values are
 +1.25 and -1.25 LSB at ss), read the record back through its CRC, and passed its check:
 
@@ -252,46 +291,73 @@ every other capacitor, and the check passed:
 The untrimmed ramp read 1.33 LSB from its best-fit line and the trimmed one 0.83 LSB. The run took
 70.6 CPU-minutes (51.8 minutes of wall time, mostly alone on the machine).
 
+make trim has not been run on the design of section 2. make timestep ran its boundary ramp at ss
+(the untrimmed ramp of make trim) with the decks' settings and with the reference settings
+(section 4), but not the calibration or the trimmed ramp.
+
 ## 4. Run cost
 
-Every transient deck runs with `.options klu`, `set xtrtol=7` and a 5 ns largest step, and the
-whole-converter decks with reltol 1e-3, the default charge tolerance and device bypass. The table
-below is a benchmark record, not a timed test. The CI run's figures are the CPU time of each ngspice
-process, read from /proc every 2 s from the 18th minute of the run on (the whole-converter runs were
-all still running then, the shorter benches had ended and are taken from separate runs); the CI run
-shared the machine (8 cores) with up to eight of its own runs and three runs of `make crossed`.
+Every transient deck runs with `.options klu`, `set xtrtol=7` and a 5 ns largest step. backend,
+decision, the comparator benches, bootstrap_track and vcm_gates run at reltol 1e-4, so that no
+latch decision is taken by the time step. The whole-converter decks (ramp and trim) run at reltol
+1e-3 with chgtol 3e-14 and without device bypass, and with edge control: two short runs of clkgen
+alone give each latch clock's rising edges, a PWL source places a breakpoint every 0.1 ns from
+0.45 ns before to 0.25 ns after them, and every run fails unless each latch edge falls inside its
+window (benches/converter.py; doc/failures.rst, section 6).
 
-| bench | runs | CPU time in the CI run (3aae32c) | separately timed runs (CPU) |
-|---|---|---|---|
-| ramp | tt, ss, ff | 56.2 min (18.9, 20.0 and 17.2) | 20.3 min at tt with bypass, 27.3 without (19a3281) |
-| trim | tt, ss, ff | 58.4 min (20.1, 20.3 and 18.0) | 19.5 min at tt with bypass, 25.2 without (19a3281) |
-| settle1 | 3 corners at 0 and 85 C | not read | 2.5 to 3.2 min a run (e521e21, two runs sharing) |
-| ota2_loop, ota3_loop | 3 and 3 | not read | 174 to 204 s and 82 to 98 s a run (896dfd3) |
-| ota1_loop | 3 corners at 0 and 85 C | not read | 10 s to 12 s a run (e1f7e0f) |
-| decision | ss | not read | 5.3 min at tt and at ss (runs made while the bench was written) |
-| comparator, comparator2 | 30 samples at tt; 30 samples at two common modes at ss | not read | 4.0 and 4.8 min for all samples (the decks of 80504fa) |
-| residue_offset | 30 samples at ss | not read | 0.4 min |
-| bootstrap_track, clkgen_gap | 3 corners at 0 and 85 C | not read | 1.2 and 1.1 min for the six runs (dd9f6c4) |
-| faults | cascode slip at 6 points, racing controls | 32 s of wall time (signoff's report) | |
-| whole CI (.ci/run) | | 31.9 min wall | 173.1 min of CPU (171.8 user, 1.3 system) |
+`make timestep` checks those decks against the reference settings (reltol 1e-4 without device
+bypass or edge control), raw word for raw word. Its runs on commit 470ce53, whose whole-converter
+decks are those of the CI run, with up to fourteen simulations sharing the 8-core machine:
 
-The total CPU time was measured over the whole of .ci/run (/usr/bin/time), and the separately timed
-runs by /usr/bin/time around `signoff sim` or from /proc.
+| run | decks' settings (CPU) | reference settings (CPU) | compared | differing |
+|---|---|---|---|---|
+| trim at ff | 27.4 min | 58.4 min | 22 calibration conversions (raw word and value), 16 codes | 0 |
+| ramp at tt | 26.1 min | 60.3 min | 21 codes and raw words | 0 |
+| ramp at ss | 29.5 min | 62.4 min | 21 codes and raw words | 0 |
+| ramp at ff | 25.8 min | 56.4 min | 21 codes and raw words | 0 |
+| make trim's boundary ramp at ss | 41.6 min | 85.6 min (commit e2cbad3) | 36 codes and raw words | 0 |
 
-A last CI run, of commit bc014a4 (a comment changed since 3aae32c) in a fresh clone under a
-temporary folder with an empty HOME, mostly alone on the machine, read every figure of section 2
-unchanged and ended with exit 0 and SIGNOFF OPEN in 24.4 minutes of wall time and 160.4
-CPU-minutes (159.2 user, 1.2 system); its whole-converter runs took 18.4, 18.6 and 16.4
-CPU-minutes (ramp at tt, ss and ff) and 18.8, 19.1 and 17.4 (trim), read from /proc.
+The first reference run of make trim's boundary ramp stopped at the benches' 100-minute time-out
+with eleven runs sharing the machine, so make timestep now runs through benches/timestep.toml,
+which triples every time-out, and that run was made again on commit e2cbad3, whose decks are the
+same. Every pair agreed, so the decks' decisions are the circuit's at the cost in the table.
 
-`make test` now costs 160 to 173 CPU-minutes, within its 180, so on a 2-core machine it needs
-about 80 to 87 minutes if both cores stay busy. A whole-converter run still costs 17 to 20 CPU-minutes on a shared
-machine against the plan's 12 (signoff/pending, run-cost). Seven attempts to cut it are recorded in
-doc/failures.rst: the solver settings, a shorter lead-in, a shorter tail and device bypass were
-adopted; reltol 3e-3 and 2e-3 were refused by the code-for-code check, and so was chgtol 1e-13,
-which turned a stage-2 decision 116 mV from its threshold in make trim's ramp at ss. Since the
-last CI run the sequenced bootstrap switch added 168 transistors to the converter, and the loop
-benches grew from 12 s to up to 204 s a run.
+The table below gives each bench's CPU time in the CI run of 293e130 (a fresh clone with an empty
+HOME, on the 8-core machine, which it shared with up to five other simulations), read from /proc
+every 2 s for every ngspice process of the run. It is a benchmark record, not a timed test.
+
+| bench | runs | CPU time in the CI run |
+|---|---|---|
+| ramp | tt, ss, ff | 79.0 min (25.3, 28.6 and 25.1), and 1.1 min for the six clock runs |
+| trim | tt, ss, ff | 84.2 min (27.5, 30.1 and 26.6), and 1.1 min for the six clock runs |
+| comparator2 | 30 samples at two common modes at ss | 31.8 min |
+| settle1 | 3 corners at 0 and 85 C | 24.7 min (3.7 to 5.0 a run) |
+| decision | ss | 13.4 min |
+| ota2_loop, ota3_loop | 3 and 3 | 10.5 and 5.5 min |
+| ota1_loop | 3 corners at 0 and 85 C, and the cascode-slip fault | 5.0 min |
+| comparator | 30 samples at tt | 2.5 min |
+| bootstrap_track, clkgen_gap | 3 corners at 0 and 85 C | 1.5 and 1.1 min |
+| residue_offset | 30 samples at ss | 0.1 min seen (most of its runs end between two readings) |
+| the rest | logic build and bench, pytest, signoff, Python, runs shorter than 2 s | 4.5 min |
+| whole CI (.ci/run) | | 45.4 min wall, 266.1 min of CPU (264.1 user, 2.0 system) |
+
+The total CPU time was measured over the whole of .ci/run (/usr/bin/time, and the shell's own
+`times`, which read the same).
+
+`make test` costs 266.1 CPU-minutes against its 200, so a 2-core machine would need about 133
+minutes if both cores stayed busy, over its 120 (signoff/pending, run-cost). A whole-converter run
+costs 25 to 30 CPU-minutes against the plan's 12. Since the CI run of 3aae32c (173.1 CPU-minutes)
+three changes added the cost, each for a decision taken by the circuit: device bypass went (the
+whole-converter runs from 17 to 20 CPU-minutes to 25 to 30), the decision bench went to reltol 1e-4
+(13.4 CPU-minutes), and the stage-2 comparator bench clocks its latch through stage 2's own inverter
+with the five other comparators (31.8 CPU-minutes for its 60 runs). Ten attempts to cut the
+whole-converter run are recorded in doc/failures.rst, section 3: the solver settings, a shorter
+lead-in, a shorter tail, edge control without bypass and chgtol 3e-14 stand; reltol 3e-3 and 2e-3
+and chgtol 1e-13 (twice) were refused by the code-for-code check, and device bypass, adopted first,
+was withdrawn. Two block-bench attempts followed: KLU in ota2_loop and ota3_loop (the same figures
+in 71% of the CPU time, adopted), and one comparator instance of multiplicity 5 in place of the
+stage-2 comparator bench's five companions (a third of its run time, refused because it moved every
+offset by 3.25 to 4.25 mV).
 
 ## 5. Running it
 
@@ -305,9 +371,13 @@ The Python packages are installed with `python3 -m pip install numpy pytest` (CI
 runs `signoff run` on every configuration in signoff/, and prints signoff/pending. `make corners`
 repeats the ramp at tt, ss and ff, `make mc` runs the typical ramp under five fixed mismatch seeds
 (benches/mc.toml), `make crossed` runs each block's shortest bench at the four crossed corners of
-benches/crossed.toml, and `make trim CORNER=ss` runs the trim flow of section 3. The two
-configurations in benches/ include signoff/waspcal.toml and serve these targets only. `make core`,
-`make model`, `make inl` and `make logic` are not built yet and say so.
+benches/crossed.toml, and `make trim CORNER=ss` runs the trim flow of section 3. `make timestep`
+runs the trim bench at ff, the ramp at tt, ss and ff and make trim's boundary ramp at ss twice, with the
+decks' own solver settings and at reltol 1e-4 without device bypass or edge control, and fails
+unless every raw word, calibration conversion and code agrees (section 4); `make timestep
+RUNS=ramp_tt` runs one pair. The two configurations in benches/ include signoff/waspcal.toml and
+serve these targets only. `make core`, `make model`, `make inl` and `make logic` are not built yet
+and say so.
 
 ## 6. Tools
 
