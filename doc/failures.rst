@@ -915,5 +915,5 @@ compared the decks' settings with the reference settings on the trim run at ff (
 conversions, each raw word and value, and 16 codes) and on the ramp at tt, ss and ff (21 codes and
 raw words each): none differed (README.md, section 4). make trim's boundary ramp at ss (36 codes
 and raw words, skewed core) agreed as well; its reference run first stopped at the benches'
-100-minute time-out with eleven runs sharing the machine, and was made again through
-benches/timestep.toml, which triples every time-out.
+100-minute time-out on a machine shared with up to thirteen other simulations, and was made again
+through benches/timestep.toml, which triples every time-out.

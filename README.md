@@ -318,9 +318,9 @@ decks are those of the CI run, with up to fourteen simulations sharing the 8-cor
 | make trim's boundary ramp at ss | 41.6 min | 85.6 min (commit e2cbad3) | 36 codes and raw words | 0 |
 
 The first reference run of make trim's boundary ramp stopped at the benches' 100-minute time-out
-with eleven runs sharing the machine, so make timestep now runs through benches/timestep.toml,
-which triples every time-out, and that run was made again on commit e2cbad3, whose decks are the
-same. Every pair agreed, so the decks' decisions are the circuit's at the cost in the table.
+on a machine shared with up to thirteen other simulations, so make timestep now runs through
+benches/timestep.toml, which triples every time-out, and that run was made again on commit e2cbad3,
+whose decks are the same. Every pair agreed, so the decks' decisions are the circuit's at the cost in the table.
 
 The table below gives each bench's CPU time in the CI run of 293e130 (a fresh clone with an empty
 HOME, on the 8-core machine, which it shared with up to five other simulations), read from /proc
