@@ -1,8 +1,10 @@
 *------------------------------------------------------------------------------
 * cmfb_sc.sp  switched-capacitor common-mode feedback
 *------------------------------------------------------------------------------
-.subckt cmfb_sc OUTP OUTN VCM VBCM CMC PHA PHAB PHB PHBB VDD VSS
-* CMC settles to the output common mode less VCM - VBCM.
+.subckt cmfb_sc OUTP OUTN VCM VBCM CMC PHA PHAB PHB PHBB VDD VSS RAP RAN
+* CMC settles to the output common mode less VCM - VBCM. The refresh plates
+* RAP and RAN are ports only so that an undrawn stage can hang its wiring
+* estimate on them; the drawn stage-1 core gets its own from extraction.
 
 * sense capacitors, 2 x 25 fF a side
 XCS1 CMC OUTP sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
@@ -16,12 +18,6 @@ XCR1 RBP RAP sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
 XCR2 RBP RAP sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
 XCR3 RBN RAN sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
 XCR4 RBN RAN sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
-
-* bottom plates to substrate, estimate
-CBP1 OUTP VSS 2f
-CBP2 OUTN VSS 2f
-CBP3 RAP VSS 2f
-CBP4 RAN VSS 2f
 
 * refresh in PHA; minimum switches, since no plate carries DC current
 XMAP1 RAP PHA VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -8,6 +8,8 @@
 * Loop-break pairs, joined in stage1: TOPP/TOPN (top plates) to SUMP/SUMN (OTA
 * inputs), OAP/OAN (OTA outputs) to OUTP/OUTN, and CMCO (CMFB output) to CMCI
 * (OTA common-mode control).
+* The core is drawn (layout/mdac1.tcl), so this netlist carries no wiring
+* estimate. Every simulation takes the extracted netlist instead.
 *
 * Switch controls, all from the stage's drivers:
 *   SAB  low   halves a on VRP       SB   high  halves b on VRN
@@ -19,7 +21,7 @@
 + SAB SB C0APUB C0APD C0BPUB C0BPD C0ANUB C0AND C0BNUB C0BND
 + UB0 UB1 UB2 UB3 UB4 UB5 UB6 UB7 D0 D1 D2 D3 D4 D5 D6 D7
 + U0 U1 U2 U3 U4 U5 U6 U7 DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7
-+ PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB
++ PH1 PH1B PH1E PH1EB PH2E PH2EB
 + TOPP TOPN SUMP SUMN OAP OAN OUTP OUTN CMCO CMCI
 + VRP VRN VCM VBN VBP VCN VCP VSN VSP VBCM VDD VSS
 
@@ -107,42 +109,6 @@ XC6BN TOPN DAC6N sky130_fd_pr__cap_mim_m3_1 W=4.32 L=4.32
 XC7AN TOPN DAC7N sky130_fd_pr__cap_mim_m3_1 W=4.32 L=4.32
 XC7BN TOPN DAC7N sky130_fd_pr__cap_mim_m3_1 W=4.32 L=4.32
 
-*--- estimated parasitics -----------------------------------------------------
-* Top plate: 60 fF, the middle of the 50 to 70 fF that the routed top plate of
-* a drawn 40-unit array carries, and about 2 fF more for the join to the OTA
-* inputs. Bottom plate: met3 to substrate, about 5% of the unit, plus the
-* switch wiring.
-CPTOPP TOPP VSS 60f
-CPTOPN TOPN VSS 60f
-CPSUMP SUMP VSS 2f
-CPSUMN SUMN VSS 2f
-CPBAP  BAP  VSS 16f
-CPBBP  BBP  VSS 16f
-CPBAN  BAN  VSS 16f
-CPBBN  BBN  VSS 16f
-CPB0AP B0AP VSS 3f
-CPB0BP B0BP VSS 3f
-CPB0AN B0AN VSS 3f
-CPB0BN B0BN VSS 3f
-CPOUTP OUTP VSS 20f
-CPOUTN OUTN VSS 20f
-CPD0P DAC0P VSS 5f
-CPD1P DAC1P VSS 5f
-CPD2P DAC2P VSS 5f
-CPD3P DAC3P VSS 5f
-CPD4P DAC4P VSS 5f
-CPD5P DAC5P VSS 5f
-CPD6P DAC6P VSS 5f
-CPD7P DAC7P VSS 5f
-CPD0N DAC0N VSS 5f
-CPD1N DAC1N VSS 5f
-CPD2N DAC2N VSS 5f
-CPD3N DAC3N VSS 5f
-CPD4N DAC4N VSS 5f
-CPD5N DAC5N VSS 5f
-CPD6N DAC6N VSS 5f
-CPD7N DAC7N VSS 5f
-
 *==============================================================================
 * Bottom-plate switches
 *==============================================================================
@@ -217,5 +183,5 @@ XOTA SUMN SUMP OAP OAN CMCI VBN VBP VCN VCP VSN VSP VDD VSS ota_fc scale=1
 * comparators that latch on that edge kick the outputs' common mode; sharing
 * until PH2 fell stored that kick and held the output common mode up to 20 mV
 * high through every amplifying phase.
-XCMFB OUTP OUTN VCM VBCM CMCO PH1 PH1B PH2E PH2EB VDD VSS cmfb_sc
+XCMFB OUTP OUTN VCM VBCM CMCO PH1 PH1B PH2E PH2EB VDD VSS CMRP CMRN cmfb_sc
 .ends mdac1

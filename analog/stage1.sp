@@ -119,7 +119,7 @@ XMDAC BAP BBP B0AP B0BP BAN BBN B0AN B0BN
 + SAB SB C0APUB C0APD C0BPUB C0BPD C0ANUB C0AND C0BNUB C0BND
 + UB0 UB1 UB2 UB3 UB4 UB5 UB6 UB7 D0 D1 D2 D3 D4 D5 D6 D7
 + U0 U1 U2 U3 U4 U5 U6 U7 DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7
-+ PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB
++ PH1 PH1B PH1E PH1EB PH2E PH2EB
 + TOPP TOPN TOPP TOPN OUTP OUTN OUTP OUTN CMC CMC
 + VRP VRN VCM VBN VBP VCN VCP VSN VSP VBCM VDD VSS mdac1
 

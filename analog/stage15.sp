@@ -32,7 +32,12 @@ XARR INP INN TOPP TOPN CSP CSN OUTP OUTN RL RH PHS PHSB PHSE PHSEB PHA PHAB
 * Amplifier
 *==============================================================================
 XOTA TOPN TOPP OUTP OUTN CMC VBN VBP VCN VCP VSN VSP VDD VSS ota_fc scale=0.25
-XCMFB OUTP OUTN VCM VBCM CMC PHS PHSB PHA PHAB VDD VSS cmfb_sc
+XCMFB OUTP OUTN VCM VBCM CMC PHS PHSB PHA PHAB VDD VSS CMRP CMRN cmfb_sc
+* CMFB bottom plates to substrate, estimate
+CBP1 OUTP VSS 2f
+CBP2 OUTN VSS 2f
+CBP3 CMRP VSS 2f
+CBP4 CMRN VSS 2f
 
 *==============================================================================
 * Common-mode preset

@@ -75,7 +75,12 @@ XARR INP INN TOPP TOPN SBP SBN OUTP OUTN CAL CALB INJP INJN
 * Amplifier
 *==============================================================================
 XOTA TOPN TOPP OUTP OUTN CMC VBN VBP VCN VCP VSN VSP VDD VSS ota_fc scale=0.5
-XCMFB OUTP OUTN VCM VBCM CMC PH2 PH2B PH1 PH1B VDD VSS cmfb_sc
+XCMFB OUTP OUTN VCM VBCM CMC PH2 PH2B PH1 PH1B VDD VSS CMRP CMRN cmfb_sc
+* CMFB bottom plates to substrate, estimate
+CBP1 OUTP VSS 2f
+CBP2 OUTN VSS 2f
+CBP3 CMRP VSS 2f
+CBP4 CMRN VSS 2f
 
 *==============================================================================
 * Common-mode preset

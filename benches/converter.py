@@ -10,11 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-from waspcal import logiclog, transient
+from waspcal import capcodes, logiclog, transient
 from waspcal.linearity import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["gates", "mdac1", "stage1", "stage2", "stage15", "flash3", "waspcal_analog"]
+LEVELS = ["gates", "stage1", "stage2", "stage15", "flash3", "waspcal_analog"]
 PERIOD = 400e-9
 RAMP = 0.3e-6                   # supply ramp, then the clock starts
 VRP, VRN, VCM = 1.2, 0.6, 0.9
@@ -324,9 +324,8 @@ def run(env, text, name="converter"):
 LATENCY = 5                     # cycles from a sample's posedge to its code line
 
 
-def levels(replace=None):
-    replace = replace or {}
-    return [replace.get(name, str(ROOT / "analog" / f"{name}.sp")) for name in LEVELS]
+def levels():
+    return [str(ROOT / "analog" / f"{name}.sp") for name in LEVELS]
 
 
 def vvp(env):
@@ -422,17 +421,34 @@ SKEW = {2: 1.01, 5: 0.99}       # C2 and C5, both 40 fF units of both sides
 DW = 0.15                       # nominal MIM edge growth, um
 
 
-def skewed_core(folder):
-    text = (ROOT / "analog" / "mdac1.sp").read_text()
+def skewed_core(env):
+    """A copy of the bench's netlist whose drawn stage-1 core has C2 and C5
+    skewed, and the core's lines after the skew."""
+    source = Path(env["SIGNOFF_NETLIST"])
+    text = source.read_text()
+    skewed_nets = {f"DAC{k}{side}": factor for k, factor in SKEW.items() for side in "PN"}
+    lines = text.splitlines()
+    start = next((index for index, line in enumerate(lines)
+                  if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1:2] == ["mdac1"]),
+                 None)
+    if start is None:
+        sys.exit(f"{source} holds no subcircuit mdac1")
+    count = 0
+    for index in range(start, len(lines)):
+        if lines[index].strip().lower().startswith(".ends"):
+            break
+        match = capcodes.ANY_MIM.match(lines[index].strip())
+        if not match or match.group(3).upper() not in skewed_nets:
+            continue
+        factor = skewed_nets[match.group(3).upper()]
 
-    def widen(match):
-        width = (float(match.group(3)) + DW) * SKEW[int(match.group(2))] - DW
-        return f"{match.group(1)}W={width:.4f}"
+        def widen(found):
+            return f"{found.group(1)}={(float(found.group(2)) + DW) * factor - DW:.4f}"
 
-    pattern = re.compile(r"^(XC([25])[AB][PN]\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+)W=([0-9.]+)", re.M)
-    text, count = pattern.subn(widen, text)
+        lines[index], hits = re.subn(r"\b([wW])\s*=\s*([0-9.]+)", widen, lines[index], count=1)
+        count += hits
     if count != 8:
-        sys.exit(f"skewed {count} units, 8 expected")
-    path = Path(folder) / "mdac1_skewed.sp"
-    path.write_text(text)
-    return path, text
+        sys.exit(f"skewed {count} units of the drawn core, 8 expected")
+    path = Path(env["SIGNOFF_DIR"]) / "cells_skewed.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path, capcodes.subcircuit(path.read_text(), "mdac1")

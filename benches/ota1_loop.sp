@@ -2,9 +2,16 @@ ota1_loop: stage-1 OTA hold-phase loop gains
 *------------------------------------------------------------------------------
 * ota1_loop.sp  stage-1 OTA loop gains in the hold phase
 *------------------------------------------------------------------------------
+.include $ROOT/analog/gates.sp
+.include $ROOT/analog/mdac1.sp
 
 *------------------------------------------------------------------------------
-* Capacitor network
+* Loop A: the core itself, probes at its loop-break ports
+*------------------------------------------------------------------------------
+.include $ROOT/benches/hold_core.inc
+
+*------------------------------------------------------------------------------
+* Capacitor network of loop B
 *------------------------------------------------------------------------------
 .subckt unit_sw TOP REF
 XC TOP B sky130_fd_pr__cap_mim_m3_1 W=4.32 L=4.32
@@ -57,7 +64,7 @@ XD14 TOP VRN unit_sw
 XD15 TOP VRN unit_sw
 XD16 TOP VRN unit_sw
 
-CTOP TOP 0 62f   $ top-plate wiring and its join to the OTA input, as in mdac1
+CTOP TOP 0 62f   $ top-plate wiring and its join to the OTA input, estimate
 
 * next stage, 16 x 20 fF to a node at VCM
 RLB OUT LB 100
@@ -85,21 +92,8 @@ CWIR OUT 0 310f   $ wiring and array bottom plates, estimate
 .ends hold_side
 
 *------------------------------------------------------------------------------
-* Supplies, references and phases
+* Phases for loop B
 *------------------------------------------------------------------------------
-.param voff=0
-
-VDD VDD 0 {vdd}
-IB VDD IBIAS 20u
-RIB VDD IBIAS 1Meg
-
-VRPS VRPS 0 1.2
-RRP VRPS VRP 20
-VRNS VRNS 0 0.6
-RRN VRNS VRN 20
-VCMS VCMS 0 0.9
-RCM VCMS VCM 20
-
 * amplifying phase held
 VPHA PHAS 0 0
 RPHA PHAS PHA 50
@@ -110,35 +104,12 @@ RPHB PHBS PHB 50
 VPHBB PHBBS 0 0
 RPHBB PHBBS PHBB 50
 
-XBIAS IBIAS VBN VBP VCN VCP VSN VSP VBCM VDD 0 bias
-
-*------------------------------------------------------------------------------
-* Loop A: the OTA cell, differential and common-mode probes at its outputs
-*------------------------------------------------------------------------------
-XOTA INPA INNA OUTPAO OUTNAO CMCA VBN VBP VCN VCP VSN VSP VDD 0 ota_fc scale=1
-
-* Tian probes: series sources toward the network, currents into the OTA side
-VTPA OUTPA OUTPAO DC 0 AC 0
-VTNA OUTNA OUTNAO DC 0 AC 0
-ITPA 0 OUTPAO DC 0 AC 0
-ITNA 0 OUTNAO DC 0 AC 0
-
-XSPA INNA OUTPA VRP VRN VCM hold_side
-XSNA INPA OUTNA VRP VRN VCM hold_side
-XCMA OUTPA OUTNA VCM VBCM CMCA PHA PHAB PHB PHBB VDD 0 cmfb_sc
-
-* operating point: the top plates sit voff from the outputs and CMC holds the
-* charge the CMFB settles to; the 1 TH chokes open far below every crossing
-VOPA OUTPA LPA {voff}
-LPA LPA INNA 1T
-VONA LNA OUTNA {voff}
-LNA LNA INPA 1T
-BCMA LCA 0 V=0.5*(v(OUTPA)+v(OUTNA))-v(VCM)+v(VBCM)
-LCA LCA CMCA 1T
 
 *------------------------------------------------------------------------------
 * Loop B: the same OTA assembled from its parts, probes at the booster outputs
 *------------------------------------------------------------------------------
+* The drawn core's netlist is flat and cannot be broken inside, so the booster
+* loops run on the OTA's schematic parts in the estimated network above.
 XMAIN INPB INNB OUTPB OUTNB CMCB GNPB GNNB GPPB GPNB SNPB SNNB SPPB SPNB VBN VBP VDD 0 ota_fc_main scale=1
 XBNP SNPB VSN GNPO VBN VBP VCN VDD 0 ota_fc_boostn scale=1
 XBNN SNNB VSN GNNO VBN VBP VCN VDD 0 ota_fc_boostn scale=1
@@ -157,7 +128,12 @@ IBPN 0 GPNO DC 0 AC 0
 
 XSPB INNB OUTPB VRP VRN VCM hold_side
 XSNB INPB OUTNB VRP VRN VCM hold_side
-XCMB OUTPB OUTNB VCM VBCM CMCB PHA PHAB PHB PHBB VDD 0 cmfb_sc
+XCMB OUTPB OUTNB VCM VBCM CMCB PHA PHAB PHB PHBB VDD 0 CMRP CMRN cmfb_sc
+* CMFB bottom plates to substrate, estimate
+CBP1 OUTPB 0 2f
+CBP2 OUTNB 0 2f
+CBP3 CMRP 0 2f
+CBP4 CMRN 0 2f
 
 * operating point: the top plates sit voff from the outputs and CMC holds the
 * charge the CMFB settles to; the 1 TH chokes open far below every crossing
@@ -169,93 +145,17 @@ BCMB LCB 0 V=0.5*(v(OUTPB)+v(OUTNB))-v(VCM)+v(VBCM)
 LCB LCB CMCB 1T
 
 
-.control
-save outpao outnao outpa outna inpa inna i(vtpa) i(vtna) gnpo gnno gppo gpno gnpb gnnb gppb gpnb i(vbnp) i(vbnn) i(vbpp) i(vbpn)
-let gain_db = 1000
-let pm_main = 1000
-let pm_boost = 1000
-let pm_cm = 1000
-let ugf = 0
-let misses = 0
+.include $ROOT/benches/hold_loops.inc
 
-* the same loops at differential outputs of 0, +0.6 V and -0.6 V
+.control
+save gnpo gnno gppo gpno gnpb gnnb gppb gpnb i(vbnp) i(vbnn) i(vbpp) i(vbpn)
+setplot const
+let pm_boost = 1000
+
+* booster loops at differential outputs of 0, +0.6 V and -0.6 V
 foreach level 0 0.3 -0.3
   alterparam voff = $level
   reset
-
-  * differential loop, loop A; the gain is read at 1 Hz, far below the first pole
-  alter vtpa acmag=1
-  alter vtna acmag=1
-  alter vtna acphase=180
-  ac dec 20 1 10G
-  set vrun = $curplot
-  let tv = -(v(outpao)-v(outnao))/(v(outpa)-v(outna))
-  let gain = abs((v(outpao)-v(outnao))/(v(inpa)-v(inna)))
-  alter vtpa acmag=0
-  alter vtna acmag=0
-  alter itpa acmag=1
-  alter itna acmag=1
-  alter itna acphase=180
-  ac dec 20 1 10G
-  let ti = (2+i(vtpa)-i(vtna))/(i(vtna)-i(vtpa))
-  let t = ({$vrun}.tv*ti-1)/({$vrun}.tv+ti+2)
-  let tmag = abs(t)
-  let tph = 180/pi*cph(t)
-  let fu = 0
-  let ph = -1000
-  meas ac fu when tmag=1 fall=1
-  meas ac ph find tph at=fu
-  if fu > 0 & ph > -999
-    let pm = 180+ph
-    let a0 = 20*log10({$vrun}.gain[0])
-    echo "level $level differential: gain $&a0 dB, unity $&fu Hz, margin $&pm deg"
-    if pm < pm_main
-      let pm_main = pm
-    end
-    if a0 < gain_db
-      let gain_db = a0
-    end
-    if $level = 0
-      let ugf = fu
-    end
-  else
-    let misses = misses+1
-  end
-  alter itpa acmag=0
-  alter itna acmag=0
-
-  * common-mode loop, loop A
-  alter vtpa acmag=1
-  alter vtna acmag=1
-  alter vtna acphase=0
-  ac dec 20 1 10G
-  set vrun = $curplot
-  let tv = -(v(outpao)+v(outnao))/(v(outpa)+v(outna))
-  alter vtpa acmag=0
-  alter vtna acmag=0
-  alter itpa acmag=1
-  alter itna acmag=1
-  alter itna acphase=0
-  ac dec 20 1 10G
-  let ti = (2+i(vtpa)+i(vtna))/(-i(vtna)-i(vtpa))
-  let t = ({$vrun}.tv*ti-1)/({$vrun}.tv+ti+2)
-  let tmag = abs(t)
-  let tph = 180/pi*cph(t)
-  let fu = 0
-  let ph = -1000
-  meas ac fu when tmag=1 fall=1
-  meas ac ph find tph at=fu
-  if fu > 0 & ph > -999
-    let pm = 180+ph
-    echo "level $level common mode: unity $&fu Hz, margin $&pm deg"
-    if pm < pm_cm
-      let pm_cm = pm
-    end
-  else
-    let misses = misses+1
-  end
-  alter itpa acmag=0
-  alter itna acmag=0
 
   * booster loops, loop B
   foreach b np nn pp pn

@@ -57,7 +57,12 @@ RRST RSTS RSTN 50
 XARR VCM VCM TOPP TOPN SBP SBN OUTP OUTN 0 VDD 0 0
 + 0 0 0 0 0 0 0 0 LOW LOW LOW HIGH HIGH HIGH
 + PH1 PH1B PH2 PH2B PH2E PH2EB VRP VRN VCM VDD 0 stage2_array
-XCMFB OUTP OUTN VCM VBCM CMC PH2 PH2B PH1 PH1B VDD 0 cmfb_sc
+XCMFB OUTP OUTN VCM VBCM CMC PH2 PH2B PH1 PH1B VDD 0 CMRP CMRN cmfb_sc
+* CMFB bottom plates to substrate, estimate
+CBP1 OUTP 0 2f
+CBP2 OUTN 0 2f
+CBP3 CMRP 0 2f
+CBP4 CMRN 0 2f
 
 * cell 3 sampling; its logic reset ties its CMC, which has no other DC path
 XLOAD OUTP OUTN LOP LON T6 T10 LRL LRH PH1 PH1B PH1E PH1EB PH2 PH2B

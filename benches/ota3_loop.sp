@@ -54,7 +54,12 @@ RRST RSTS RSTN 50
 * the cell's own array in its hold phase; the previous stage holds VCM
 XARR VCM VCM TOPP TOPN CSP CSN OUTP OUTN RL RH PH2 PH2B PH2E PH2EB PH1 PH1B
 + VRP VRN VCM VDD 0 stage15_array
-XCMFB OUTP OUTN VCM VBCM CMC PH2 PH2B PH1 PH1B VDD 0 cmfb_sc
+XCMFB OUTP OUTN VCM VBCM CMC PH2 PH2B PH1 PH1B VDD 0 CMRP CMRN cmfb_sc
+* CMFB bottom plates to substrate, estimate
+CBP1 OUTP 0 2f
+CBP2 OUTN 0 2f
+CBP3 CMRP 0 2f
+CBP4 CMRN 0 2f
 
 * next cell sampling; its logic reset ties its CMC, which has no other DC path
 XLOAD OUTP OUTN LOP LON T6 T10 LRL LRH PH1 PH1B PH1E PH1EB PH2 PH2B

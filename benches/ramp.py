@@ -48,9 +48,9 @@ def main():
     env = converter.corner()
     # make trim converts on the skewed core of the trim bench, with and without its codes
     trim_path = os.environ.get("WASPCAL_TRIM")
-    replace = {}
+    netlist = env
     if os.environ.get("WASPCAL_SKEW") == "1":
-        replace["mdac1"] = str(converter.skewed_core(env["SIGNOFF_DIR"])[0])
+        netlist = dict(env, SIGNOFF_NETLIST=str(converter.skewed_core(env)[0]))
     codes = trimfile.read(trim_path) if trim_path else [0] * 16
     trim_bits = trimfile.code_bits(codes)
     points = stair(input_list())
@@ -60,7 +60,7 @@ def main():
     cycles = FIRST + count + converter.LATENCY
     stop = converter.RAMP + (cycles - 1) * converter.PERIOD + converter.PERIOD / 2 + 50e-9
     solver, spans, breaks = converter.edge_control(env, stop)
-    text = converter.deck(env, f"waspcal ramp at {env['SIGNOFF_CORNER']}", converter.levels(replace),
+    text = converter.deck(netlist, f"waspcal ramp at {env['SIGNOFF_CORNER']}", converter.levels(),
                           points, None, 0, trim_bits, stop, converter.vvp(env),
                           converter.reset_probes() + converter.latch_probes(), solver, breaks)
     folder = converter.run(env, text)

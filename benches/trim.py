@@ -62,19 +62,21 @@ def main():
     env = converter.corner()
     folder = Path(env["SIGNOFF_DIR"])
 
-    # Stage 1 runs on the skewed copy of its core, stage 2 on its own netlist
-    core, text = converter.skewed_core(folder)
-    sizes = {1: capcodes.mim_sizes(text), 2: capcodes.mim_sizes(STAGE2.read_text())}
-    values = capacitor_values(env, [size for stage in sizes.values() for size in stage.values()])
-    expected = {stage: capcodes.expected_codes({name: values[size] for name, size in sizes[stage].items()},
-                                               stage=stage)
-                for stage in (1, 2)}
+    # Stage 1 runs on a skewed copy of its drawn core, whose expected codes
+    # take the capacitance between each unit's plates, coupling included;
+    # stage 2 is a schematic and takes its MIM sizes
+    netlist, core = converter.skewed_core(env)
+    drawn = capcodes.drawn_mims(core)
+    sizes2 = capcodes.mim_sizes(STAGE2.read_text())
+    values = capacitor_values(env, [(width, length) for *_, width, length in drawn] + list(sizes2.values()))
+    expected = {1: capcodes.drawn_codes(capcodes.plate_capacitances(core, lambda size: values[size])),
+                2: capcodes.expected_codes({name: values[size] for name, size in sizes2.items()}, stage=2)}
 
     rise = converter.RAMP + FIRST * converter.PERIOD + 10e-9
     stop = converter.RAMP + (FIRST + CAL_CYCLES) * converter.PERIOD
     solver, spans, breaks = converter.edge_control(env, stop)
-    deck = converter.deck(env, f"waspcal trim at {env['SIGNOFF_CORNER']}",
-                          converter.levels({"mdac1": str(core)}), [], (rise, rise + 2 * converter.PERIOD),
+    deck = converter.deck(dict(env, SIGNOFF_NETLIST=str(netlist)), f"waspcal trim at {env['SIGNOFF_CORNER']}",
+                          converter.levels(), [], (rise, rise + 2 * converter.PERIOD),
                           CAL_AVG, [0] * 128, stop, converter.vvp(env), converter.latch_probes(), solver, breaks)
     converter.run(env, deck)
     if spans:

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from waspcal.capcodes import expected_codes, largest_distance, mim_sizes
+from waspcal.capcodes import (drawn_codes, expected_codes, largest_distance, mim_sizes, plate_capacitances,
+                              subcircuit)
 from waspcal.linearity import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -114,3 +115,59 @@ def test_largest_distance_in_either_order_and_sign():
 def test_largest_distance_of_garbled_records_fails(measured, expected):
     with pytest.raises(MeasurementError):
         largest_distance(measured, expected)
+
+
+# ------------------------------------------------------------------------------
+# Drawn core: capacitance between each unit's plates
+# ------------------------------------------------------------------------------
+def drawn_core(extra=()):
+    """A flat core as the extraction writes it: one MIM a unit, then capacitors."""
+    lines = [".subckt mdac1 TOPP TOPN OUTP OUTN VSS"]
+    count = 0
+    for side in "PN":
+        for _ in range(4):
+            lines.append(f"X{count} TOP{side} OUT{side} sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32")
+            count += 1
+        for k in range(8):
+            for _ in range(2):
+                lines.append(f"X{count} TOP{side} DAC{k}{side} sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32")
+                count += 1
+    lines += ["C0 TOPP VSS 61.2f", "C1 DAC3P VSS 4.1f", *extra, ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def drawn_codes_of(text):
+    core = subcircuit(text, "mdac1")
+    return drawn_codes(plate_capacitances(core, lambda size: 2e-15 * (size[0] + 0.15) * (size[1] + 0.15)))
+
+
+def test_drawn_core_without_coupling_has_zero_codes():
+    assert drawn_codes_of(drawn_core()) == pytest.approx([0] * 8, abs=1e-12)
+
+
+def test_coupling_onto_one_unit_raises_its_code_by_its_share_of_cf():
+    unit = 2e-15 * 4.47 * 4.47
+    codes = drawn_codes_of(drawn_core(["C7 DAC3P TOPP 0.2f"]))
+    assert codes[3] == pytest.approx(128 * 0.2e-15 / (4 * unit))
+    assert codes[3] > 0
+    assert codes[4] == pytest.approx(0, abs=1e-12)
+
+
+def test_coupling_onto_feedback_lowers_every_code():
+    unit = 2e-15 * 4.47 * 4.47
+    codes = drawn_codes_of(drawn_core(["C7 OUTN TOPN 0.5f"]))
+    want = 64 * (4 * unit / (4 * unit + 0.5e-15) - 1)
+    assert all(code == pytest.approx(want) for code in codes)
+    assert want < 0
+
+
+def test_drawn_core_with_a_missing_pair_fails():
+    text = drawn_core().replace("DAC6N", "DAC6X")
+    with pytest.raises(MeasurementError):
+        drawn_codes_of(text)
+
+
+@pytest.mark.parametrize("line", ["C7 DAC3P TOPP 0.2q", "X99 TOPP DAC3P sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32 m=2"])
+def test_drawn_core_refuses_what_it_cannot_read(line):
+    with pytest.raises(MeasurementError):
+        drawn_codes_of(drawn_core([line]))
