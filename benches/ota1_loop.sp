@@ -3,7 +3,10 @@ ota1_loop: stage-1 OTA hold-phase loop gains
 * ota1_loop.sp  stage-1 OTA loop gains in the hold phase
 *------------------------------------------------------------------------------
 .include $ROOT/analog/gates.sp
+.include $ROOT/analog/bias.sp
 .include $ROOT/analog/mdac1.sp
+.include $ROOT/analog/ota_fc.sp
+.include $ROOT/analog/cmfb_sc.sp
 
 *------------------------------------------------------------------------------
 * Loop A: the core itself, probes at its loop-break ports

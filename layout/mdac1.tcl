@@ -1033,10 +1033,11 @@ proc mdac1_cm {x0 y0} {
 # Top cell
 #==============================================================================
 
-# The array sits at the bottom with its switch controls on the lower edge, the
-# VCM gates and CMFB to its right beside the top-plate buses, and the OTA above
-# the array. VSS and VDD run as metal3 trunks along the bottom edge and metal2
-# risers on the right.
+# The array sits at the bottom with its switch controls on the lower edge and
+# the VCM gates and CMFB to its right beside the top-plate buses. The OTA lies
+# above the array, turned so that its inputs face the buses: each top plate is
+# labelled within a few microns of the OTA input it is joined to. VSS and VDD
+# run as metal3 trunks along the bottom edge and metal2 risers on the right.
 
 proc top_paint {layer x1 y1 x2 y2} {
   box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -1047,6 +1048,12 @@ proc top_via2 {x y} {
   top_paint metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
   top_paint metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
   top_paint via2   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc top_via4 {x y} {
+  top_paint metal4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+  top_paint metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+  top_paint via4   [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
 }
 
 proc top_pin {pins net {index 0}} {lindex [dict get $pins $net] $index}
@@ -1060,26 +1067,57 @@ proc top_label {name rect} {
 file delete -force mdac1.mag
 load mdac1 -silent
 
-#--- blocks ---------------------------------------------------------------------
+#--- array and CMFB -------------------------------------------------------------
 set array_y 5.0
 set array [mdac1_array 0 $array_y]
 set cm_x 102.5
 set cm_y [expr {[lindex [top_pin $array TOPP] 4] - 28.6}]
 set cm [mdac1_cm $cm_x $cm_y]
+
+#--- OTA, turned a quarter counterclockwise -------------------------------------
+# Drawn in a scratch cell and flattened in place; its left edge becomes the
+# lower edge, so a pin (x, y) of the block lands at (ota_x - y, ota_y + x).
+set ota_x 108.0
 set ota_y [expr {$array_y + 74.4}]
-set ota [mdac1_ota 0 $ota_y]
+load mdac1_ota_block -silent
+set block [mdac1_ota 0 0]
+load mdac1 -silent
+flatten -doinplace [getcell mdac1_ota_block 270 child 0 0 parent ${ota_x}um ${ota_y}um]
+cellname delete mdac1_ota_block
+set ota [dict create]
+dict for {net rects} $block {
+  foreach rect $rects {
+    lassign $rect layer x1 y1 x2 y2
+    dict lappend ota $net [list $layer [expr {$ota_x - $y2}] [expr {$ota_y + $x1}] \
+                                       [expr {$ota_x - $y1}] [expr {$ota_y + $x2}]]
+  }
+}
 
 #--- top plates -----------------------------------------------------------------
-# TOPP runs straight across on metal4; TOPN drops beside the gates' pins. No
-# bottom-plate route lies under either.
+# TOPP runs straight across to the gates on metal4 and rises to the OTA's SUMP
+# pin. TOPN drops beside the gates' pins and crosses the TOPP bus on metal5 to
+# the SUMN pin. No bottom-plate route lies under either.
 lassign [top_pin $array TOPP] - - py1 - py2
 top_paint metal4 98.4 $py1 [expr {$cm_x + 0.5}] $py2
+lassign [top_pin $ota INN] - sx1 - sx2 -
+set xp [expr {($sx1 + $sx2) / 2}]
+top_paint metal4 [expr {$xp - 0.4}] $py1 [expr {$xp + 0.4}] [expr {$ota_y - 0.5}]
+set topp_label [list metal4 [expr {$xp - 0.4}] [expr {$ota_y - 1.3}] [expr {$xp + 0.4}] [expr {$ota_y - 0.5}]]
+
 lassign [top_pin $array TOPN] - - ny1 - ny2
 lassign [top_pin $cm TOPN] - - my1 - my2
 set ym [expr {($my1 + $my2) / 2}]
 top_paint metal4 98.4 $ny1 100.8 $ny2
 top_paint metal4 100.0 [expr {$ym - 0.5}] 100.8 $ny2
 top_paint metal4 100.0 [expr {$ym - 0.5}] [expr {$cm_x + 0.5}] [expr {$ym + 0.5}]
+lassign [top_pin $ota INP] - sx1 - sx2 -
+set xn [expr {($sx1 + $sx2) / 2}]
+set yb [expr {$ota_y - 1.2}]
+top_via4 100.4 72.3
+top_paint metal5 99.6 71.5 101.2 [expr {$yb + 0.8}]
+top_paint metal5 [expr {$xn - 0.8}] [expr {$yb - 0.8}] 101.2 [expr {$yb + 0.8}]
+top_via4 $xn $yb
+set topn_label [list metal4 [expr {$xn - 0.8}] [expr {$yb - 0.8}] [expr {$xn + 0.8}] [expr {$yb + 0.8}]]
 
 #--- outputs --------------------------------------------------------------------
 # Both outputs rise on metal3 in the gap, OUTP nearer the array.
@@ -1125,25 +1163,29 @@ foreach net {VSS VDD} {
   top_via2 $xc $yt
 }
 
-# OTA: metal3 from its right-edge supply pins to metal2 risers
-foreach net {VSS VDD} xr [list $right_x [expr {$right_x + 1.2}]] {
-  lassign [top_pin $ota $net] layer x1 y1 x2 y2
-  set yc [expr {($y1 + $y2) / 2}]
+# OTA: its supply pins nearest the risers rise on metal2 and run right on metal3
+foreach net {VSS VDD} xr [list $right_x [expr {$right_x + 1.2}]] yh {136.3 137.5} {
+  set rect [lindex [lsort -real -index 3 [dict get $ota $net]] end]
+  lassign $rect layer x1 y1 x2 y2
+  set xc [expr {($x1 + $x2) / 2}]
   set yt [dict get $trunk $net]
-  top_via2 [expr {$x2 - 0.25}] $yc
-  top_paint metal3 [expr {$x2 - 0.5}] [expr {$yc - 0.2}] [expr {$xr + 0.4}] [expr {$yc + 0.2}]
-  top_paint metal2 $xr $yt [expr {$xr + 0.4}] $yc
-  top_via2 [expr {$xr + 0.2}] $yc
+  top_paint metal2 [expr {$xc - 0.15}] [expr {$y2 - 0.5}] [expr {$xc + 0.15}] $yh
+  top_via2 $xc $yh
+  top_paint metal3 $xc [expr {$yh - 0.3}] [expr {$xr + 0.4}] [expr {$yh + 0.3}]
+  top_paint metal2 $xr $yt [expr {$xr + 0.4}] $yh
+  top_via2 [expr {$xr + 0.2}] $yh
   top_via2 [expr {$xr + 0.2}] $yt
 }
 
 #--- ports ----------------------------------------------------------------------
 dict for {net rects} $array {
-  if {[dict exists $trunk $net]} continue
+  if {[dict exists $trunk $net] || $net in {TOPP TOPN}} continue
   lassign [lindex $rects 0] layer x1 y1 x2 y2
   if {$layer eq "metal2" || $layer eq "met2"} {set y1 0}
   top_label $net [list $layer $x1 $y1 $x2 $y2]
 }
+top_label TOPP $topp_label
+top_label TOPN $topn_label
 foreach net {VCM VBCM CMCO PH1 PH1B PH1E PH1EB PH2E PH2EB} {
   top_label $net [top_pin $cm $net]
 }
