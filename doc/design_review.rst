@@ -327,8 +327,11 @@ Each finding is listed with its failing case, its severity, the fix and its cove
      - Every unit of the drawn array carries the same strap and no bottom-plate route runs under
        TOPP or TOPN. The expected codes come from the extracted capacitance between each unit's
        plates, coupling included.
-     - Not built yet: error_codes on the extracted core, with the drawn mdac1 (signoff/pending,
-       mdac1-layout).
+     - error_codes on the extracted core at tt, ss and ff: benches/trim.py skews C2 and C5 in a
+       copy of the extracted netlist and takes each expected code from the capacitance between
+       the unit's plates, MIM and extracted coupling together (waspcal/capcodes.py), and
+       tests/test_capcodes.py holds a coupling added to one unit to its share of CF. The drawn
+       units carry 1.33 to 1.45 fF of plate-to-plate coupling each (layout/mdac1.tcl).
    * - R28
      - Each calibration code is one conversion's difference at half-LSB resolution. With 0.2 LSB
        rms of noise and CAL_AVG = 0, 27% of seeds miss 1 LSB of INL after trim in a Python

@@ -917,3 +917,46 @@ raw words each): none differed (README.md, section 4). make trim's boundary ramp
 and raw words, skewed core) agreed as well; its reference run first stopped at the benches'
 100-minute time-out on a machine shared with up to thirteen other simulations, and was made again
 through benches/timestep.toml, which triples every time-out.
+
+7. The drawn stage-1 core
+=========================
+
+The notes below were met while mdac1 was drawn (layout/mdac1.tcl) and its extracted netlist took
+the schematic's place in every bench that reaches it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block or run
+     - Cause
+     - Fix
+   * - cmfb_sc in the drawn core
+     - The CMFB carried its bottom-plate estimates (2 fF on each output and refresh plate) as
+       ideal capacitors inside its subcircuit, so the drawn core's schematic held ideal elements,
+       which LVS refuses.
+     - cmfb_sc brings its refresh plates out as ports RAP and RAN, and stages 2 and 1.5 and the
+       OTA benches hang the same 2 fF estimates on them at their own level. mdac1 takes the
+       CMFB's wiring from extraction.
+   * - ota1_loop, booster loops
+     - Once the core came from its layout, the deck no longer instantiated ota_fc, so signoff
+       supplied no copy of its file, and the booster loop's ota_fc_main and boosters were unknown
+       subcircuits.
+     - The deck includes analog/ota_fc.sp and analog/cmfb_sc.sp itself. Loop A is the drawn
+       core (benches/hold_core.inc, shared with hold_loop), loop B the OTA's schematic parts.
+   * - floorplan, OTA inputs
+     - The first floorplan put the OTA above the array with its inputs on its far edge, about
+       135 um of wire from the top-plate pins. Stage 1 joins TOPP to SUMP outside the core, so
+       that wire would have been neither drawn nor simulated.
+     - The OTA is turned a quarter counterclockwise so that its inputs face the buses, and TOPP
+       and TOPN are brought up and labelled within 3 um of SUMP and SUMN.
+   * - OTA placement
+     - The turned OTA was first placed by the corner of its bounding box, not its origin, which
+       moved it by the block's inner margin: every pin label landed half a track away, on a
+       neighbouring net.
+     - The block is placed by its origin, and its pins are transformed by the same rotation.
+   * - TOPN bridge
+     - The via4 of the metal5 bridge over the TOPP bus was painted 0.8 um square. Magic writes a
+       via4 cut only where the contact is at least 1.18 um wide, so the GDS held no cut, DRC was
+       clean and LVS found TOPN open.
+     - The via4 contacts are painted 1.2 um square.

@@ -367,8 +367,9 @@ The Python packages are installed with `python3 -m pip install numpy pytest` (CI
     make test           # builds the logic, runs the logic testbenches, pytest and signoff
     make typ            # the typical whole-converter ramp on transistors
 
-`make test` builds the logic for the co-simulation, runs the Icarus logic testbenches and pytest,
-runs `signoff run` on every configuration in signoff/, and prints signoff/pending. `make corners`
+`make test` builds the logic for the co-simulation, draws the stage-1 core, runs the Icarus logic
+testbenches and pytest, runs `signoff run` on every configuration in signoff/, and prints
+signoff/pending. `make corners`
 repeats the ramp at tt, ss and ff, `make mc` runs the typical ramp under five fixed mismatch seeds
 (benches/mc.toml), `make crossed` runs each block's shortest bench at the four crossed corners of
 benches/crossed.toml, and `make trim CORNER=ss` runs the trim flow of section 3. `make timestep`
@@ -376,8 +377,11 @@ runs the trim bench at ff, the ramp at tt, ss and ff and make trim's boundary ra
 decks' own solver settings and at reltol 1e-4 without device bypass or edge control, and fails
 unless every raw word, calibration conversion and code agrees (section 4); `make timestep
 RUNS=ramp_tt` runs one pair. The two configurations in benches/ include signoff/waspcal.toml and
-serve these targets only. `make core`, `make model`, `make inl` and `make logic` are not built yet
-and say so.
+serve these targets only. `make layout` draws the stage-1 core with Magic from layout/mdac1.tcl
+into build/layout/mdac1.gds, and `make core` draws it, runs `signoff run signoff/mdac1.toml` (DRC,
+LVS, extraction, hold_loop and the two layout faults), reruns settle1, ota1_loop and the trim bench
+on the extracted core at tt, ss and ff, and renders doc/mdac1.png with layout/plot.py. `make model`,
+`make inl` and `make logic` are not built yet and say so.
 
 ## 6. Tools
 
@@ -389,6 +393,9 @@ The project needs these tools, all installed on this machine:
 | ngspice 45 | every bench, with d_cosim for the logic |
 | Icarus Verilog 13 | the logic in the co-simulation and its testbenches |
 | Yosys with read_slang | synthesis check of the logic |
+| Magic 8.3 | drawing the stage-1 core (layout/mdac1.tcl), and signoff's extraction and DRC |
+| netgen, KLayout | signoff's LVS and DRC of the drawn core |
+| Python with the klayout module ($PYTHON_EXE) | the PNG of the drawn core (layout/plot.py) |
 | Python 3 with numpy and pytest | measurement, trim records, benches |
 | SKY130 under $PDK_ROOT | device models |
 
