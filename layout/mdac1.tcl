@@ -213,29 +213,21 @@ proc mdac1_array {x0 y0} {
             set yc [expr {$base - 1.4 - 0.7 * [lsearch $levels $symbol]}]
             set bottom [expr {$port ? 0 : ($wn > 0 ? $nrow - 0.16 : $prow - 0.16)}]
 
-            if {$wp > 0} {
-                apply $device pfet $wp $xs $prow 1
-                set gy [expr {$prow + $wp / 2.0 + 0.32}]
-                apply $rect m1   [expr {$xs - 0.335}] [lindex $vrp 0]     [expr {$xs - 0.105}] $prow
-                apply $rect m1   [expr {$xs + 0.105}] [expr {$prow - 0.13}] [expr {$xd + 0.16}] [expr {$prow + 0.13}]
-                apply $rect via1 [expr {$xd - 0.13}]  [expr {$prow - 0.13}] [expr {$xd + 0.13}] [expr {$prow + 0.13}]
-                apply $rect m1   [expr {$xs - 0.18}]  [expr {$gy - 0.13}]   [expr {$xs + 0.18}] [expr {$gy + 0.13}]
-                apply $rect via1 [expr {$xs - 0.13}]  [expr {$gy - 0.13}]   [expr {$xs + 0.13}] [expr {$gy + 0.13}]
-                apply $rect m2   [expr {$xs - 0.14}]  0                     [expr {$xs + 0.14}] [expr {$gy + 0.16}]
-                set x [expr {$mirror ? $width - $xs : $xs}]
-                dict lappend pins $pgate [list m2 [expr {$x - 0.14}] 0 [expr {$x + 0.14}] 1.0]
-            }
-            if {$wn > 0} {
-                apply $device nfet $wn $xn $nrow 0
-                set gy [expr {$nrow - $wn / 2.0 - 0.32}]
-                apply $rect m1   [expr {$xn - 0.335}] $nrow                 [expr {$xn - 0.105}] [lindex $vrn 1]
-                apply $rect m1   [expr {$xn + 0.105}] [expr {$nrow - 0.13}] [expr {$xd + 0.16}] [expr {$nrow + 0.13}]
-                apply $rect via1 [expr {$xd - 0.13}]  [expr {$nrow - 0.13}] [expr {$xd + 0.13}] [expr {$nrow + 0.13}]
-                apply $rect m1   [expr {$xn - 0.18}]  [expr {$gy - 0.13}]   [expr {$xn + 0.18}] [expr {$gy + 0.13}]
-                apply $rect via1 [expr {$xn - 0.13}]  [expr {$gy - 0.13}]   [expr {$xn + 0.13}] [expr {$gy + 0.13}]
-                apply $rect m2   [expr {$xn - 0.14}]  0                     [expr {$xn + 0.14}] [expr {$gy + 0.16}]
-                set x [expr {$mirror ? $width - $xn : $xn}]
-                dict lappend pins $ngate [list m2 [expr {$x - 0.14}] 0 [expr {$x + 0.14}] 1.0]
+            # PMOS above its VRP rail, NMOS below its VRN rail
+            foreach {type w xg row lo hi sign gate} [list \
+                    pfet $wp $xs $prow [lindex $vrp 0] $prow 1 $pgate \
+                    nfet $wn $xn $nrow $nrow [lindex $vrn 1] -1 $ngate] {
+                if {$w <= 0} continue
+                apply $device $type $w $xg $row [expr {$sign > 0}]
+                set gy [expr {$row + $sign * ($w / 2.0 + 0.32)}]
+                apply $rect m1   [expr {$xg - 0.335}] $lo                  [expr {$xg - 0.105}] $hi
+                apply $rect m1   [expr {$xg + 0.105}] [expr {$row - 0.13}] [expr {$xd + 0.16}] [expr {$row + 0.13}]
+                apply $rect via1 [expr {$xd - 0.13}]  [expr {$row - 0.13}] [expr {$xd + 0.13}] [expr {$row + 0.13}]
+                apply $rect m1   [expr {$xg - 0.18}]  [expr {$gy - 0.13}]  [expr {$xg + 0.18}] [expr {$gy + 0.13}]
+                apply $rect via1 [expr {$xg - 0.13}]  [expr {$gy - 0.13}]  [expr {$xg + 0.13}] [expr {$gy + 0.13}]
+                apply $rect m2   [expr {$xg - 0.14}]  0                    [expr {$xg + 0.14}] [expr {$gy + 0.16}]
+                set x [expr {$mirror ? $width - $xg : $xg}]
+                dict lappend pins $gate [list m2 [expr {$x - 0.14}] 0 [expr {$x + 0.14}] 1.0]
             }
 
             # drop from the joining level
