@@ -2,6 +2,11 @@
 * hold_core.inc  stage-1 core in its hold-phase loop, with probes
 *------------------------------------------------------------------------------
 
+* Each operating point goes straight to gmin stepping. With the drawn core and
+* ota1_loop's booster parts in one deck, the first Newton pass and then source
+* stepping failed at ff, 85 C, and the deck printed no figure.
+.options noopiter
+
 *------------------------------------------------------------------------------
 * Stage-2 load, one side
 *------------------------------------------------------------------------------

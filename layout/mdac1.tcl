@@ -19,6 +19,9 @@ proc mdac1_array {x0 y0} {
     set dummychannel 1.6    ;# stub end 1.34 from the next capm
     set middle       5.3    ;# P and N channels side by side
     set trackpitch   0.42
+    set stripe       {1.5 3.5}  ;# met4 over each plate, midway between channels
+    set shieldgap    1.0    ;# stripe to the VSS met4 shield
+    set shieldlow    12.5   ;# bottom of the shield, below the joining levels
     set base         24.0   ;# bottom of the dummy ring
     set rowpitch [expr {$plate + $rowgap}]
     set colpitch [expr {$plate + $channel}]
@@ -148,11 +151,16 @@ proc mdac1_array {x0 y0} {
                 set y $rowy($i)
                 apply $rect m3     $x $y [expr {$x + $plate}] [expr {$y + $plate}]
                 apply $rect mimcap [expr {$x + 0.14}] [expr {$y + 0.14}] [expr {$x + 4.46}] [expr {$y + 4.46}]
-                apply $rect mimcc  [expr {$x + 2.34}] [expr {$y + 0.34}] [expr {$x + 4.26}] [expr {$y + 4.26}]
-                apply $rect m4     [expr {$x + 2.3}]  [expr {$y + 0.3}]  [expr {$x + 4.3}]  [expr {$y + 4.3}]
                 apply $rect m3     $edge [expr {$y + 2.1}] [expr {$edge + 0.4}] [expr {$y + 2.5}]
 
-                if {$j == 0 || $i == 0 || $i == 7} {
+                # top-plate contact under the stripe; a ring dummy in an active
+                # column is contacted right of the stripe and joins the shield
+                set dummy [expr {$j == 0 || $i == 0 || $i == 7}]
+                set contact [expr {!$dummy ? [lindex $stripe 0] : ($j > 0 ? [lindex $stripe 1] + 0.4 : 2.3)}]
+                set right   [expr {!$dummy ? [lindex $stripe 1] : ($j > 0 ? [lindex $stripe 1] + $shieldgap : 4.3)}]
+                apply $rect mimcc  [expr {$x + $contact + 0.04}] [expr {$y + 0.34}] [expr {$x + min($right, 4.3) - 0.04}] [expr {$y + 4.26}]
+                apply $rect m4     [expr {$x + $contact}]        [expr {$y + 0.3}]  [expr {$x + $right}]        [expr {$y + 4.3}]
+                if {$dummy} {
                     # dummy: top plate onto its own bottom plate
                     apply $rect m4   [expr {$x + 4.3}]  [expr {$y + 2.1}]  [expr {$edge + 0.36}] [expr {$y + 2.5}]
                     apply $rect via3 [expr {$edge + 0.02}] [expr {$y + 2.14}] [expr {$edge + 0.34}] [expr {$y + 2.46}]
@@ -179,17 +187,20 @@ proc mdac1_array {x0 y0} {
                 dict lappend spans $key [expr {$mirror ? $width - $tx : $tx}]
             }
 
-            # Active column stripe, bypassing the top dummy. The stripe runs
-            # past the first and last plates and the bypass leaves above the
-            # last one, so every unit sees the same met4 over its plate rim.
+            # The stripe runs straight over both ring rows to its bus, so every
+            # active plate has the same stripe above and below it. The VSS
+            # shield fills each channel at met4 and takes most of a neighbouring
+            # stripe's fringe that would reach the plates and tracks, which Magic
+            # extracts out to 8 um.
             if {$j > 0} {
-                set x $colx($j)
                 set bus [expr {$side eq "P" ? [lindex $topp 1] : [lindex $topn 1]}]
-                apply $rect m4 [expr {$x + 2.3}] [expr {$rowy(1) - 0.3}] [expr {$x + 4.3}] [expr {$rowy(6) + 4.7}]
-                apply $rect m4 [expr {$x + 0.3}] [expr {$rowy(6) + 4.7}] [expr {$x + 4.3}] [expr {$rowy(6) + 5.5}]
-                apply $rect m4 [expr {$x + 0.3}] [expr {$rowy(6) + 4.7}] [expr {$x + 1.7}] $bus
+                apply $rect m4 [expr {$x + [lindex $stripe 0]}] [expr {$rowy(0) + 0.3}] [expr {$x + [lindex $stripe 1]}] $bus
             }
+            set right [expr {$j < 6 ? $colx([expr {$j + 1}]) + [lindex $stripe 0] - $shieldgap : $width / 2.0}]
+            set left  [expr {$j > 0 ? $x + [lindex $stripe 1] + $shieldgap : $edge}]
+            apply $rect m4 $left $shieldlow $right [expr {$rowy(7) + $plate - 0.1}]
         }
+        apply $rect m4 0.5 $shieldlow [expr {$width / 2.0}] [expr {$rowy(0) + 0.3 - $shieldgap}]
 
         # dummy ring bottom plates, tied to VSS below the left column
         set edge [expr {$colx(0) + $plate}]
@@ -292,8 +303,8 @@ proc mdac1_array {x0 y0} {
     }
 
     #=== top-plate buses ======================================================
-    set pleft [expr {$colx(1) + 0.3}]
-    set nleft [expr {$width - $colx(6) - 1.7}]
+    set pleft [expr {$colx(1) + [lindex $stripe 0]}]
+    set nleft [expr {$width - $colx(6) - [lindex $stripe 1]}]
     foreach net {TOPP TOPN} start [list $pleft $nleft] band [list $topp $topn] {
         lassign $band ya yb
         apply $rect m4 $start $ya $width $yb
