@@ -960,3 +960,20 @@ the schematic's place in every bench that reaches it.
        via4 cut only where the contact is at least 1.18 um wide, so the GDS held no cut, DRC was
        clean and LVS found TOPN open.
      - The via4 contacts are painted 1.2 um square.
+   * - capacitor array, plate coupling
+     - In the first drawn array (commit dc78d12) each unit's extracted coupling between its plates
+       ran from 1.325 fF (CF) to 1.446 fF a unit (the sub-DAC units of the top and bottom rows),
+       because the top row's met4 bypass sat 0.1 um above its plates, the stripes stopped short
+       of the bottom row, and the channel tracks nearest a stripe picked up its fringe. That set
+       nominal codes of +0.11 to +0.38 LSB, and the trim bench at tt read them: C4 and C7 +0.5 LSB,
+       C2 +1.5 and C5 -1.0 LSB against expected +0.38, +1.62 and -0.91 LSB.
+     - Every column's met4 stripe runs straight over both dummy rows to its bus, and a VSS met4
+       shield fills each channel 1 um from the stripes. The coupling now runs from 1.324 to
+       1.349 fF a unit and the nominal codes from +0.02 to +0.08 LSB. The shield adds about 34 fF
+       from each top plate to VSS (57 fF in all).
+   * - trim at ss, edge windows
+     - On the drawn core (commit dc78d12) stage 2's latch clock rose 0.44 ns ahead of the clock
+       runs' earliest edge in one cycle (4.73 against 5.17 ns into the cycle), past the window's
+       0.45 ns lead less its 0.1 ns margin, and the run's own check failed it.
+     - The windows open 0.7 ns ahead of the earlier clock-run edge (EARLY in
+       benches/converter.py), which only adds breakpoints.

@@ -302,7 +302,7 @@ decision, the comparator benches, bootstrap_track and vcm_gates run at reltol 1e
 latch decision is taken by the time step. The whole-converter decks (ramp and trim) run at reltol
 1e-3 with chgtol 3e-14 and without device bypass, and with edge control: two short runs of clkgen
 alone give each latch clock's rising edges, a PWL source places a breakpoint every 0.1 ns from
-0.45 ns before to 0.25 ns after them, and every run fails unless each latch edge falls inside its
+0.7 ns before to 0.25 ns after them, and every run fails unless each latch edge falls inside its
 window (benches/converter.py; doc/failures.rst, section 6).
 
 `make timestep` checks those decks against the reference settings (reltol 1e-4 without device
