@@ -197,11 +197,13 @@ def latch_waves(shift=0.0, drop=None, base=EDGES):
 def test_edges_inside_their_windows_pass():
     spans = converter.windows(SPREAD)
     stop = converter.RAMP + CYCLES * converter.PERIOD
-    converter.check_edges(latch_waves(-0.3e-9), spans, VDD, converter.RAMP, stop)
+    converter.check_edges(latch_waves(-0.44e-9), spans, VDD, converter.RAMP, stop)
     converter.check_edges(latch_waves(0.12e-9, base=FINE), spans, VDD, converter.RAMP, stop)
 
 
-@pytest.mark.parametrize("shift, base", [(-0.4e-9, EDGES), (0.2e-9, FINE), (-0.5e-9, EDGES), (0.3e-9, FINE)])
+# within the margin of either end, and past it
+@pytest.mark.parametrize("shift, base", [(0.05e-9 - converter.EARLY, EDGES), (0.2e-9, FINE),
+                                         (-0.05e-9 - converter.EARLY, EDGES), (0.3e-9, FINE)])
 def test_an_edge_near_or_past_a_window_end_fails(shift, base):
     spans = converter.windows(SPREAD)
     with pytest.raises(MeasurementError):
