@@ -135,12 +135,12 @@ SOLVERS = {
 # largest step and one with 0.1 ns, and the deck places breakpoints every GRID
 # from EARLY before the earlier of the two to LATE after the later. The
 # converter's own edges wander about that span with the steps that its other
-# nodes force on the delay lines, by up to 0.44 ns early in one cycle (stage
-# 2's latch clock in the trim run at ss on the drawn core).
+# nodes force on the delay lines. On the drawn core stage 2's latch clock came
+# 0.44 ns and 0.9 ns early in single cycles of the trim run at ss.
 # Each breakpoint cuts the next step to a tenth of the gap, so no step inside
 # a window exceeds 40 ps.
 GRID = 0.1e-9
-EARLY = 0.7e-9
+EARLY = 1.5e-9
 LATE = 0.25e-9
 MARGIN = 0.1e-9                 # least distance from a latch edge to its window's ends
 PHASE_LOAD = "0.25p"            # switch gates on each phase line, fitted to the converter at ff

@@ -302,11 +302,12 @@ Each finding is listed with its failing case, its severity, the fix and its cove
        plus or minus 0.6 V for the hold_loop row.
      - blocker
      - mdac1 brings out its top plates (TOPP, TOPN) and its OTA inputs (SUMP, SUMN) as a
-       loop-break pair, joined in stage1 with 2 fF of wiring a summing node. hold_loop holds mdac1
-       alone in its hold-phase loop, broken there, at the switches' hold-phase gate levels and
-       loaded by stage 2's array, comparators and reservoirs.
-     - hold_loop run with signoff sim at tt, ss and ff at 0 and 85 C (README.md, section 2); it
-       becomes the hold_loop_gain row of the drawn core's configuration when mdac1 is drawn.
+       loop-break pair, joined in stage1, where the drawn core labels each top plate within
+       3 um of its OTA input. hold_loop holds mdac1 alone in its hold-phase loop, broken there,
+       at the switches' hold-phase gate levels and loaded by stage 2's array, comparators and
+       reservoirs.
+     - hold_loop_gain of signoff/mdac1.toml on the extracted core at tt, ss and ff at 0 and 85 C
+       (README.md, section 2.4).
    * - R26
      - The stage-1 residue offset (77 mV at three sigma at ss) was booked against stage 2's
        redundancy, which it does not use, and the booster mirrors (NMOS 0.42/0.5) gave an
@@ -331,7 +332,8 @@ Each finding is listed with its failing case, its severity, the fix and its cove
        copy of the extracted netlist and takes each expected code from the capacitance between
        the unit's plates, MIM and extracted coupling together (waspcal/capcodes.py), and
        tests/test_capcodes.py holds a coupling added to one unit to its share of CF. The drawn
-       units carry 1.33 to 1.45 fF of plate-to-plate coupling each (layout/mdac1.tcl).
+       units carry 1.324 to 1.349 fF of plate-to-plate coupling each (layout/mdac1.tcl, README.md
+       section 2.4).
    * - R28
      - Each calibration code is one conversion's difference at half-LSB resolution. With 0.2 LSB
        rms of noise and CAL_AVG = 0, 27% of seeds miss 1 LSB of INL after trim in a Python

@@ -974,6 +974,10 @@ the schematic's place in every bench that reaches it.
    * - trim at ss, edge windows
      - On the drawn core (commit dc78d12) stage 2's latch clock rose 0.44 ns ahead of the clock
        runs' earliest edge in one cycle (4.73 against 5.17 ns into the cycle), past the window's
-       0.45 ns lead less its 0.1 ns margin, and the run's own check failed it.
-     - The windows open 0.7 ns ahead of the earlier clock-run edge (EARLY in
-       benches/converter.py), which only adds breakpoints.
+       0.45 ns lead less its 0.1 ns margin, and the run's own check failed it. With a 0.7 ns lead
+       the CI run of ed68fee failed the same way, one cycle 0.9 ns early (4.32 against 5.19 ns).
+       Every other cycle lay within 0.1 ns of its neighbours, so the shifts come from the steps
+       that the run forces on the clock generator's delay lines, not from the circuit.
+     - The windows open 1.5 ns ahead of the earlier clock-run edge (EARLY in
+       benches/converter.py), which only adds breakpoints; the per-run check stays, so a larger
+       shift still fails the run instead of letting a step cross a latch edge.

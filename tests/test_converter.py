@@ -148,11 +148,16 @@ def test_windows_merge_overlapping_edges_in_either_order():
     spans = converter.windows(SPREAD)
     backwards = converter.windows(dict(reversed(list(SPREAD.items()))))
     assert spans == backwards
-    assert len(spans) == 3
     early, late = converter.EARLY, converter.LATE
     assert spans[0] == pytest.approx((3.91e-9 - early, 4.14e-9 + late))
-    assert spans[1] == pytest.approx((203.99e-9 - early, 204.14e-9 + late))
-    assert spans[2] == pytest.approx((205.3e-9 - early, 205.4e-9 + late))
+    # the flash and cell clocks' window and the stage-1 latch's, apart or merged
+    if 204.14e-9 + late + converter.GRID < 205.3e-9 - early:
+        want = [(203.99e-9 - early, 204.14e-9 + late), (205.3e-9 - early, 205.4e-9 + late)]
+    else:
+        want = [(203.99e-9 - early, 205.4e-9 + late)]
+    assert len(spans) == 1 + len(want)
+    for span, bounds in zip(spans[1:], want):
+        assert span == pytest.approx(bounds)
 
 
 def test_windows_closer_than_a_grid_step_become_one():
@@ -197,7 +202,7 @@ def latch_waves(shift=0.0, drop=None, base=EDGES):
 def test_edges_inside_their_windows_pass():
     spans = converter.windows(SPREAD)
     stop = converter.RAMP + CYCLES * converter.PERIOD
-    converter.check_edges(latch_waves(-0.44e-9), spans, VDD, converter.RAMP, stop)
+    converter.check_edges(latch_waves(-0.9e-9), spans, VDD, converter.RAMP, stop)
     converter.check_edges(latch_waves(0.12e-9, base=FINE), spans, VDD, converter.RAMP, stop)
 
 

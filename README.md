@@ -32,9 +32,10 @@ refresh leaves its outputs on that edge, before the stage-2 comparators kick the
 stage ties its CMFB control to its bias level in the output-reset phase, so the output common mode
 starts at VCM.
 
-The stage-1 core (mdac1) brings its top plates (TOPP, TOPN) and its OTA inputs (SUMP, SUMN) out as
-a loop-break pair, which stage 1 joins, so that the core's hold-phase loop can be broken at its own
-ports once it is drawn.
+The stage-1 core (mdac1) is drawn (section 2.4), and every bench that reaches it simulates its
+extracted netlist. It brings its top plates (TOPP, TOPN) and its OTA inputs (SUMP, SUMN) out as a
+loop-break pair, which stage 1 joins, so that the drawn core's hold-phase loop is broken at its own
+ports.
 
 The stage-1 input switches are bootstrapped. Each step of a switch waits in logic on the one
 before, so the bottom plate never meets IN and VSS at once and no device sees more than 1.98 V
@@ -243,6 +244,42 @@ backend backend_saves --corner ss_hot,ff_low,ss_lowrc,ff_highrc`). The residue o
 row there as at the locked corners. Five samples give a sigma only to about a third; the stage-2
 comparator's 30-sample figures at the locked corners are those of section 2.
 
+### 2.4 Drawn stage-1 core
+
+The stage-1 core (mdac1) is drawn in Magic by layout/mdac1.tcl and measures 147.0 um by 137.8 um
+(20,257 um2, from `signoff run signoff/mdac1.toml`), within the plan's 150 um by 150 um. The
+capacitor array lies at the bottom with its bottom-plate switches in a row under it and every switch
+control on the lower edge. The VCM gates and the CMFB sit to its right beside the top-plate buses,
+and the OTA lies above the array, turned so that its inputs face the buses: TOPP and TOPN are
+labelled within 3 um of SUMP and SUMN, which stage 1 joins to them. No bottom-plate route runs under
+a top-plate net, and a VSS metal4 shield covers the channels between the columns.
+
+Each side holds its 36 units of 40 fF in a 6 by 6 block, placed point-symmetric about the block's
+centre in 18 pairs, so that a linear gradient cancels in every ratio that the calibration measures.
+The N side is the mirror image of the P side, and a ring of 40 dummy units surrounds both. The
+table below gives the P side's plan, top row first (the N side mirrors it column for column).
+Cs a and Cs b are the halves a and b of Cs1 to Cs7, and each sub-DAC capacitor Ck is two units.
+
+| row | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|
+| 6 | C5 | C7 | C2 | C4 | Cs a | C0 |
+| 5 | CF | Cs a | Cs0a | Cs b | C3 | CF |
+| 4 | Cs b | C1 | Cs b | C6 | Cs b | Cs a |
+| 3 | Cs a | Cs a | C6 | Cs b | C1 | Cs b |
+| 2 | CF | C3 | Cs b | Cs0b | Cs a | CF |
+| 1 | C0 | Cs a | C4 | C2 | C7 | C5 |
+
+The OTA places its input pair as ABBAABBA over BAABBAAB, its folding sources, cascodes and sinks in
+common-centroid or interdigitated rows, and its four boosters as two mirrored pairs about the
+OTA's axis. The extracted netlist (`signoff extract signoff/mdac1.toml mdac1` on commit 5aad69e)
+holds 496 devices and 1,256 wiring capacitors. Each unit's plates carry 1.324 to 1.349 fF of
+coupling beside the kit's area value, which the trim bench's expected codes include (R27), and
+this spread alone gives nominal codes of +0.02 to +0.08 LSB. Beside its units' own plate coupling
+(48 fF), each top plate carries 76 fF of wiring capacitance, 57 fF of it to VSS, where the schematic
+estimated 60 fF.
+
+RESULTS_TABLE
+
 ## 3. Calibration and trim
 
 `make trim CORNER=ss` calibrates the trim bench's core (C2 of stage 1 1% large and C5 1% small, all
@@ -302,7 +339,7 @@ decision, the comparator benches, bootstrap_track and vcm_gates run at reltol 1e
 latch decision is taken by the time step. The whole-converter decks (ramp and trim) run at reltol
 1e-3 with chgtol 3e-14 and without device bypass, and with edge control: two short runs of clkgen
 alone give each latch clock's rising edges, a PWL source places a breakpoint every 0.1 ns from
-0.7 ns before to 0.25 ns after them, and every run fails unless each latch edge falls inside its
+1.5 ns before to 0.25 ns after them, and every run fails unless each latch edge falls inside its
 window (benches/converter.py; doc/failures.rst, section 6).
 
 `make timestep` checks those decks against the reference settings (reltol 1e-4 without device
