@@ -170,8 +170,11 @@ XD7N DAC7N VRP DB7 VDD psw wp=2
 * 0 C a gate passing 0.9 V has only 0.81 V of drive, and the open-loop OTA
 * pushes its outputs against the reset, which CF couples onto the top plates.
 * The gates are sized for that corner (2/4 left 20 mV between the top plates).
-XTPP TOPP VCM PH1E PH1EB VDD VSS tgate wn=16 wp=32
-XTPN TOPN VCM PH1E PH1EB VDD VSS tgate wn=16 wp=32
+* The top-plate gates are 24/48: as PH1E falls their resistance sets how far
+* the held charge lags the input, which at 16/32 put the drawn core's aperture
+* skew at 5.44 ns at ss against 5 ns.
+XTPP TOPP VCM PH1E PH1EB VDD VSS tgate wn=24 wp=48
+XTPN TOPN VCM PH1E PH1EB VDD VSS tgate wn=24 wp=48
 XRSP OUTP VCM PH1 PH1B VDD VSS tgate wn=16 wp=32
 XRSN OUTN VCM PH1 PH1B VDD VSS tgate wn=16 wp=32
 

@@ -807,7 +807,7 @@ proc mdac1_cm {x0 y0} {
     # Floorplan
     #==========================================================================
     set width  38.7
-    set height 28.6
+    set height 32.6
     set ya     12.0      ;# P/N axis of the reset gates and the CMFB
     set xn     2.7       ;# tgate NMOS centre
     set xp     6.6       ;# tgate PMOS centre
@@ -824,30 +824,33 @@ proc mdac1_cm {x0 y0} {
     #==========================================================================
     # XTPN and XRSN are drawn flipped, so each P/N pair is a mirror image and
     # the equal nets (VCM, gate lines) face each other across the pair.
-    foreach {yc a en enb flip} {
-        -2.7  OUTN  PH1   PH1B   1
-         2.7  OUTP  PH1   PH1B   0
-         8.1  TOPN  PH1E  PH1EB  1
-        13.5  TOPP  PH1E  PH1EB  0
+    # The top-plate gates take 6 um fingers (24/48): their resistance as PH1E
+    # falls sets the array's lag behind the input at the sampling instant.
+    foreach {yc a en enb flip w} {
+        -2.7  OUTN  PH1   PH1B   1  4
+         2.7  OUTP  PH1   PH1B   0  4
+         9.1  TOPN  PH1E  PH1EB  1  6
+        16.5  TOPP  PH1E  PH1EB  0  6
     } {
         set y [expr {$ya + $yc}]
         set f [expr {$flip ? -1 : 1}]
-        apply $device nfet 4 4 $xn $y
-        apply $device pfet 4 8 $xp $y
+        set h [expr {$w / 2.0}]
+        apply $device nfet $w 4 $xn $y
+        apply $device pfet $w 8 $xp $y
 
         # gate bars, joined at the outer side
         foreach side {1 -1} {
-            apply $rect m1 [expr {$xn - 1.57}] [expr {$y + $side*2.16}] \
-                           [expr {$xn + 0.865}] [expr {$y + $side*2.46}]
-            apply $rect m1 [expr {$xp - 1.825}] [expr {$y + $side*2.205}] \
-                           [expr {$xp + 2.5}] [expr {$y + $side*2.505}]
+            apply $rect m1 [expr {$xn - 1.57}] [expr {$y + $side*($h + 0.16)}] \
+                           [expr {$xn + 0.865}] [expr {$y + $side*($h + 0.46)}]
+            apply $rect m1 [expr {$xp - 1.825}] [expr {$y + $side*($h + 0.205)}] \
+                           [expr {$xp + 2.5}] [expr {$y + $side*($h + 0.505)}]
         }
-        apply $rect m1 [expr {$xn - 1.57}] [expr {$y - 2.46}] [expr {$xn - 1.27}] [expr {$y + 2.46}]
-        apply $rect m1 [expr {$xp + 2.2}] [expr {$y - 2.505}] [expr {$xp + 2.5}] [expr {$y + 2.505}]
-        apply $rect via1 [expr {$xn - 1.45}] [expr {$y + $f*2.16}] [expr {$xn - 1.15}] [expr {$y + $f*2.46}]
-        apply $rect via1 [expr {$xp + 2.1}] [expr {$y - $f*2.205}] [expr {$xp + 2.4}] [expr {$y - $f*2.505}]
-        apply $tie $en  [expr {$y + $f*2.16}] [expr {$y + $f*2.56}] [expr {$xn - 1.57}]
-        apply $tie $enb [expr {$y - $f*2.16}] [expr {$y - $f*2.56}] [expr {$xp + 2.0}]
+        apply $rect m1 [expr {$xn - 1.57}] [expr {$y - $h - 0.46}] [expr {$xn - 1.27}] [expr {$y + $h + 0.46}]
+        apply $rect m1 [expr {$xp + 2.2}] [expr {$y - $h - 0.505}] [expr {$xp + 2.5}] [expr {$y + $h + 0.505}]
+        apply $rect via1 [expr {$xn - 1.45}] [expr {$y + $f*($h + 0.16)}] [expr {$xn - 1.15}] [expr {$y + $f*($h + 0.46)}]
+        apply $rect via1 [expr {$xp + 2.1}] [expr {$y - $f*($h + 0.205)}] [expr {$xp + 2.4}] [expr {$y - $f*($h + 0.505)}]
+        apply $tie $en  [expr {$y + $f*($h + 0.16)}] [expr {$y + $f*($h + 0.56)}] [expr {$xn - 1.57}]
+        apply $tie $enb [expr {$y - $f*($h + 0.16)}] [expr {$y - $f*($h + 0.56)}] [expr {$xp + 2.0}]
 
         # source/drain buses, A on the EN side
         set alo [expr {$y + $f*0.45}] ; set ahi [expr {$y + $f*1.55}]
@@ -875,7 +878,7 @@ proc mdac1_cm {x0 y0} {
         # the two top plates balanced.
         set plo [expr {min($alo, $ahi)}]
         set phi [expr {max($alo, $ahi)}]
-        set ext [expr {$height - $ya - 15.05}]
+        set ext [expr {$height - $ya - 18.05}]
         if {$a eq "TOPP"} {set phi $height}
         if {$a eq "TOPN"} {set plo [expr {$plo - $ext}]}
         apply $rect via2 0.6 [expr {$alo + $f*0.05}] 1.0 [expr {$ahi - $f*0.05}]
@@ -889,7 +892,7 @@ proc mdac1_cm {x0 y0} {
     }
 
     # body ties and well of the gate column
-    set tlo [expr {$ya - 4.9}] ; set thi [expr {$ya + 15.7}]
+    set tlo [expr {$ya - 4.9}] ; set thi [expr {$ya + 19.7}]
     foreach {diff cont xt rail} {psd psc 0.8 -7.2 nsd nsc 9.55 -7.8} {
         apply $rect $diff [expr {$xt - 0.25}] $tlo [expr {$xt + 0.25}] $thi
         apply $rect $cont [expr {$xt - 0.085}] [expr {$tlo + 0.2}] [expr {$xt + 0.085}] [expr {$thi - 0.2}]
@@ -898,7 +901,7 @@ proc mdac1_cm {x0 y0} {
         apply $rect m1    [expr {$xt - 0.145}] [expr {$ya + $rail - 0.1}] [expr {$xt + 0.145}] [expr {$thi - 0.1}]
         apply $rect via1  [expr {$xt - 0.13}] [expr {$ya + $rail}] [expr {$xt + 0.13}] [expr {$ya + $rail + 0.3}]
     }
-    apply $rect nwell 4.2 [expr {$ya - 5.2}] 10.0 [expr {$ya + 16.0}]
+    apply $rect nwell 4.2 [expr {$ya - 5.2}] 10.0 [expr {$ya + 20.0}]
 
     #==========================================================================
     # CMFB switches
@@ -1074,7 +1077,7 @@ load mdac1 -silent
 set array_y 5.0
 set array [mdac1_array 0 $array_y]
 set cm_x 102.5
-set cm_y [expr {[lindex [top_pin $array TOPP] 4] - 28.6}]
+set cm_y [expr {[lindex [top_pin $array TOPP] 4] - 32.6}]
 set cm [mdac1_cm $cm_x $cm_y]
 
 #--- OTA, turned a quarter counterclockwise -------------------------------------
