@@ -36,7 +36,7 @@ RLT LT VCM 200
 CCMP OUT 0 120f                                            $ six comparator inputs, estimate
 XKR  OUT 0 sky130_fd_pr__cap_mim_m3_1 W=21 L=21            $ kick reservoir, 895 fF
 CSH  OUT 0 38f                                             $ short-switch junctions, estimate at ss
-CWIR OUT 0 294f                                            $ wiring and bottom plates, less mdac1's own 20 fF
+CWIR OUT 0 294f                                            $ wiring and bottom plates beyond the drawn core's own
 .ends stage2_load
 
 *------------------------------------------------------------------------------

@@ -981,3 +981,13 @@ the schematic's place in every bench that reaches it.
      - The windows open 1.5 ns ahead of the earlier clock-run edge (EARLY in
        benches/converter.py), which only adds breakpoints; the per-run check stays, so a larger
        shift still fails the run instead of letting a step cross a latch edge.
+   * - decision at ss, aperture skew
+     - On the drawn core the array's lag behind the input at the sampling instant grew from
+       2.43 to 3.32 ns and the aperture skew to 5.44 ns against 5 (CI run of ed68fee). The
+       bottom plates lagged by 0.10 ns only: the rest was the differential voltage that the
+       input ramp drives onto the top plates through the top-plate gates while PH1E falls.
+       Widening those gates in a copy of the extracted netlist read 4.82 ns at 1.25 times and
+       3.99 ns at 1.5 times their width.
+     - The top-plate gates are 24/48 (6 um fingers) in mdac1.sp and layout/mdac1.tcl: 4.00 ns
+       and a kick of 11.9 mV at ss (`signoff sim` on commit 4bc3337), settling 0.077% at ss,
+       85 C.

@@ -45,27 +45,31 @@ stage-2 comparators carry 895 fF reservoirs on the stage-1 outputs against their
 
 ## 2. Results
 
-Every figure below comes from the schematic (transistor-level SPICE subcircuits with estimated wire
-and bottom-plate loads). Nothing is drawn or extracted yet, and the real-number model is not built
-yet. The run named is `signoff run signoff/waspcal.toml` in `make test` on a fresh clone of commit
-293e130 with an empty HOME ("CI run"; later commits changed make timestep's configuration, the docs
-and signoff/pending only), at the corners tt (1.80 V, 27 C), ss (1.71 V, 0 C, high res and cap) and
-ff (1.89 V, 85 C, low res and cap), with the loop and settling rows also at 0 and 85 C. The table
-gives each row's worst figure at each corner. The last six rows are the project's own, with limits
-from the plan's budgets.
+Every figure below comes from transistor-level SPICE. The stage-1 core (mdac1) is drawn and every
+bench that reaches it (ota1_loop, settle1, decision, ramp, trim and hold_loop) simulates its
+extracted netlist (capacitance only); every other block is a schematic with estimated wire and
+bottom-plate loads. signoff labels a row "met on the schematic" whenever a schematic block takes
+part, so it labels every row of this table so, the drawn core's rows included. The real-number
+model is not built yet. The run named is `make test` on a fresh clone of commit 4bc3337 with an
+empty HOME ("CI run"; later commits changed the docs, signoff/pending and one comment of
+benches/hold_core.inc only), at the corners tt (1.80 V, 27 C), ss (1.71 V, 0 C, high res and cap)
+and ff (1.89 V, 85 C, low res and cap), with the loop and settling rows also at 0 and 85 C. The
+table gives each row's worst figure at each corner. The last six rows are the project's own, with
+limits from the plan's budgets. Section 2.4 sets each row that the drawn core moved beside its
+schematic figure.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| ota1_gain, stage-1 OTA DC gain in its loop (dB) | 66 min | 92.9 (85 C) | 89.0 (85 C) | 94.7 (85 C) | met |
-| ota1_phase_margin (deg, lowest of main and booster loops) | 60 min | 76.0 (0 C) | 79.0 (0 C) | 72.9 (0 C) | met |
-| ota1_cm_phase_margin (deg) | 45 min | 83.4 | 77.5 | 85.9 | met |
+| ota1_gain, stage-1 OTA DC gain in its loop, drawn core (dB) | 66 min | 92.9 (85 C) | 89.0 (85 C) | 94.7 (85 C) | met |
+| ota1_phase_margin (deg, lowest of main and booster loops) | 60 min | 75.9 (0 C) | 78.9 (0 C) | 72.9 (0 C) | met |
+| ota1_cm_phase_margin (deg) | 45 min | 83.7 | 77.9 | 86.3 | met |
 | ota2_phase_margin, ota2_cm_phase_margin (deg) | 60, 45 min | 76.6, 85.8 | 79.1, 84.0 | 75.0, 84.2 | met |
 | ota3_phase_margin, ota3_cm_phase_margin (deg) | 60, 45 min | 76.5, 88.2 | 79.0, 90.1 | 74.9, 86.4 | met |
-| settling, stage-1 residue 180 ns after a full-scale step (% of FS) | 0.1 max | 0.011 (85 C) | 0.049 (85 C) | 0.0035 (0 C) | met |
+| settling, stage-1 residue 180 ns after a full-scale step, drawn core (% of FS) | 0.1 max | 0.024 (85 C) | 0.077 (85 C) | 0.0033 (85 C) | met |
 | comparator_offset, sigma of 30 samples (mV) | 12 max | 7.98 | (7.79) | (9.67) | met |
-| error_codes, stage-1 codes against the netlist's capacitors (LSB) | 1 max | 0.22 | 0.25 | 0.19 | met |
-| function_typical, ramp error from the best-fit line (LSB) | 1 max | 0.50 | | | met |
-| function (LSB) | 1.5 max | 0.50 | 0.53 | 0.50 | met |
+| error_codes, stage-1 codes against the extracted plate capacitances (LSB) | 1 max | 0.18 | 0.29 | 0.18 | met |
+| function_typical, ramp error from the best-fit line (LSB) | 1 max | 0.54 | | | met |
+| function (LSB) | 1.5 max | 0.54 | 0.51 | 0.48 | met |
 | subranges visited by the ramp | 7 min | 7 | 7 | 7 | met |
 | startup (cycles) | 10 max | 2 | 2 | 2 | met |
 | power at 1.8 V and 27 C (mW) | 4.5 max | 1.02 | | | met |
@@ -73,16 +77,17 @@ from the plan's budgets.
 | logic_bench, logic_reset, flow rows | | | | | not built as signoff benches |
 | bootstrap_stress, largest terminal voltage of a bootstrap device (V) | 1.98 max | 1.86 (0 C) | 1.85 (0 C) | 1.95 (85 C) | met |
 | clock_gap, smallest non-overlap gap (ns) | 3 min | 4.72 (0 C) | 6.27 (0 C) | 3.53 (0 C) | met |
-| aperture_skew, stage-1 array sample to comparator latch (ns) | 5 max | | 4.56 | | met |
-| kickback, stage-1 output step as stage 2 latches (mV) | 15 max | | 12.3 | | met |
+| aperture_skew, stage-1 array sample to comparator latch (ns) | 5 max | | 4.00 | | met |
+| kickback, stage-1 output step as stage 2 latches (mV) | 15 max | | 11.9 | | met |
 | residue_offset, stage-1 OTA offset on the residue, three sigma (mV) | 15 max | | 76.9 | | missed, pending |
 | comparator2_offset, stage-2 comparator, sigma of 30 samples (mV) | 12 max | (10.22) | 10.79 | (9.19) | met |
 
 Outside signoff, `bash tests/logic/run.sh` passes 60 of 60 checks of the logic in the CI run (the
 reset test with no unknown output, the phase-aware control timing and the guard conversions
-included), and pytest passes 333 of 333 tests of waspcal/ and the benches. Both planted faults (the
-stage-1 OTA cascode slip and the racing stage-2 controls) were caught. The CI run ended with exit 0
-and SIGNOFF OPEN (20 of 29 items of spec passed), every failed item standing on signoff/pending.
+included), and pytest passes 339 of 339 tests of waspcal/ and the benches. All three planted faults
+were caught: the racing stage-2 controls by the logic bench, and the two faults of the drawn core by
+signoff/mdac1.toml (section 2.4). The CI run ended with exit 0, SIGNOFF PASS for mdac1 and SIGNOFF
+OPEN for waspcal (20 of 29 items of spec passed), every failed item standing on signoff/pending.
 
 The locked comparator rows run their 30 samples at one corner each (the stage-1 comparator at tt,
 the stage-2 comparator at ss, at input common modes of 0.89 and 0.91 V). The figures in brackets are
@@ -95,35 +100,20 @@ other comparators on the same clock; with a 1 ns edge through 50 ohm it read 15.
 (doc/failures.rst, section 6). In the same runs the stage-1 comparator kicked its ladder taps by 0.41 to 0.48 mV at ss
 and the stage-2 comparator decided within 1.91 to 2.26 ns at ss, 1 mV from its trip point.
 
-The stage-1 core's own loop, held by hold_loop (mdac1 alone, broken at its TOPP/SUMP and TOPN/SUMN
-ports, at the switches' hold-phase gate levels and loaded as stage 1 loads it), agrees with
-ota1_loop at every corner and temperature (`signoff sim signoff/waspcal.toml hold_loop ota1_loop
---corner tt,ss,ff --at temp=0,85` on commit e2cbad3, whose circuits are those of the CI run). No row
-of this configuration names it; it becomes the row of the drawn core's configuration.
-
-| figure | bench | tt, 0 C | tt, 85 C | ss, 0 C | ss, 85 C | ff, 0 C | ff, 85 C |
-|---|---|---|---|---|---|---|---|
-| DC gain in the loop, lowest of 0 and plus or minus 0.6 V (dB) | hold_loop | 94.06 | 92.91 | 90.66 | 89.01 | 96.05 | 94.67 |
-| the same (dB) | ota1_loop | 94.06 | 92.92 | 90.67 | 89.02 | 96.06 | 94.67 |
-| main loop phase margin (deg) | hold_loop | 90.1 | 89.8 | 90.5 | 90.0 | 89.9 | 89.6 |
-| the same (deg) | ota1_loop | 89.4 | 89.3 | 89.5 | 89.3 | 89.4 | 89.2 |
-| unity-gain frequency (MHz) | hold_loop | 6.72 | 5.68 | 6.09 | 5.09 | 7.50 | 6.33 |
-| the same (MHz) | ota1_loop | 6.91 | 5.86 | 6.26 | 5.25 | 7.73 | 6.55 |
-
-The stage-1 codes of the trim bench now read +1.5 and -1.5 LSB for C2 and C5 at tt and ff, +1.0
-and -1.5 LSB at ss, and 0 for every other capacitor of stages 1 and 2. In the CI run of 3aae32c,
-with device bypass, C5 read -0.5 and C4, C6 and C7 +0.5 LSB at ff; bypass was the cause, and the
-decks no longer use it (section 4).
+The stage-1 codes of the trim bench on the drawn core read +1.5 and -1.0 LSB for C2 and C5 at tt
+and ff, +1.0 and -1.0 LSB at ss, and 0 for every other capacitor of stages 1 and 2. In the CI run of
+3aae32c, with device bypass, C5 read -0.5 and C4, C6 and C7 +0.5 LSB at ff; bypass was the cause,
+and the decks no longer use it (section 4).
 
 The benches also print figures that no locked row judges, listed below from the CI run.
 
 | figure | bench | tt | ss | ff |
 |---|---|---|---|---|
-| stage-1 codes of C2 and C5, measured (LSB) | trim | +1.5, -1.5 | +1.0, -1.5 | +1.5, -1.5 |
-| the same, from the netlist's capacitors (LSB) | trim | +1.28, -1.28 | +1.25, -1.25 | +1.31, -1.31 |
+| stage-1 codes of C2 and C5, measured (LSB) | trim | +1.5, -1.0 | +1.0, -1.0 | +1.5, -1.0 |
+| the same, from the extracted plate capacitances (LSB) | trim | +1.32, -1.17 | +1.29, -1.16 | +1.35, -1.18 |
 | stage2_max_error_lsb, stage-2 codes against their netlist values | trim | 0 | 0 | 0 |
-| largest top-plate difference as the plates open, stages 1 to 6 (mV) | ramp | 0.36 | 0.10 | 0.40 |
-| largest output difference as the output reset ends, stages 1 to 6 (mV) | ramp | 2.12 | 3.75 | 1.34 |
+| largest top-plate difference as the plates open, stages 1 to 6 (mV) | ramp | 0.31 | 0.13 | 0.39 |
+| largest output difference as the output reset ends, stages 1 to 6 (mV) | ramp | 2.04 | 3.50 | 1.27 |
 
 The two reset figures are the largest over stages 1 to 6, taken over the conversions only, as the
 CI run printed them. Every stage-1 code comes in steps of half an LSB, because CAL_AVG = 0 averages
@@ -148,22 +138,26 @@ The redundancy of stages 1 and 2 is plus or minus 75 mV at each stage's input. T
 of it on stage 1 and 44 mV on stage 2 at ss, and states the converter's offset apart. The terms below
 were measured at ss: the comparator offsets from 30 mismatch samples (`signoff sim` on commit
 23cf633, the stage-2 comparator at its outermost threshold at input common modes of 0.89 and
-0.91 V), the skew, the kick on the stage-1 output and the residue offset from the CI run, the kick
-on the ladder taps from the stage-1 comparator bench of the same `signoff sim` run, and the settling
-from settle1 at ss and 85 C in the CI run (0.049% of the 1.2 V full scale).
+0.91 V), the skew, the kick on the stage-1 output and the residue offset from the CI run (drawn
+core), the kick on the ladder taps from the stage-1 comparator bench of the same `signoff sim` run,
+and the settling from settle1 at ss and 85 C in the CI run (0.077% of the 1.2 V full scale, drawn
+core).
 
 | term at ss (mV) | stage 1 plan | stage 1 measured | stage 2 plan | stage 2 measured |
 |---|---|---|---|---|
 | comparator offset, three sigma | 24 | 23.4 (7.79 sigma) | 24 | 32.4 (10.79 sigma) |
-| aperture skew at 4 V/us | 20 (5 ns) | 18.2 (4.56 ns) | | |
-| kickback | 5 (on the ladder taps) | 0.5 (on the ladder taps) | 15 (on the stage-1 output) | 12.3 |
+| aperture skew at 4 V/us | 20 (5 ns) | 16.0 (4.00 ns) | | |
+| kickback | 5 (on the ladder taps) | 0.5 (on the ladder taps) | 15 (on the stage-1 output) | 11.9 |
 | a quarter of the stage-1 residue offset at three sigma | 19 | 19.2 (76.9 / 4) | | |
-| settling of the stage-1 residue | | | 5 | 0.6 |
-| sum | 68 | 61.3 | 44 | 45.3 |
-| left of the 75 mV redundancy | 7 | 13.7 | 31 | 29.7 |
+| settling of the stage-1 residue | | | 5 | 0.9 |
+| sum | 68 | 59.1 | 44 | 45.2 |
+| left of the 75 mV redundancy | 7 | 15.9 | 31 | 29.8 |
 
 The skew runs from the array's sampling instant (the top plates opening on PH1E, less the array's
-2.43 ns lag behind the source) to the comparators' latch (PH1B rising, less the input pins' lag). The
+1.88 ns lag behind the source) to the comparators' latch (PH1B rising, less the input pins' lag).
+Nearly all of that lag is the voltage that the input ramp drives onto the top plates through the
+top-plate gates while PH1E falls, so those gates are 24/48; at 16/32 the drawn core lagged by
+3.32 ns and the skew read 5.44 ns (doc/failures.rst, section 7). The
 stage-1 comparators read the input pins, which a 50 ohm source drives, so their kick is read on the
 ladder taps that they share. The residue offset (the stage-1 OTA offset over the hold-phase feedback
 factor) moves the whole stage-2 input, so it takes nothing from stage 2's redundancy. It moves the
@@ -178,9 +172,9 @@ from 11.8% to 1.1%, the OTA offset from 2.48 to 2.36 mV sigma and residue_offset
 run), at the same feedback factor of about 0.100. Offset storage on the top plates in the sampling
 phase would reach 15 mV, but it changes the stage-1 architecture and is not taken.
 
-Stage 1 is within its 68 mV. Stage 2 reads 45.3 mV against the plan's 44 mV, because its
+Stage 1 is within its 68 mV. Stage 2 reads 45.2 mV against the plan's 44 mV, because its
 comparator's offset (10.79 mV sigma at ss) meets the specification's 12 mV but not the plan's
-design figure of 8 mV; 29.7 mV of its redundancy is left (signoff/pending, decision-budget-stage2).
+design figure of 8 mV; 29.8 mV of its redundancy is left (signoff/pending, decision-budget-stage2).
 The stage-2 comparator's outermost threshold moves by about 1.4 mV for each mV of input common mode,
 and the stage-1 output sits at 0.898 V when they latch.
 
@@ -237,7 +231,7 @@ whose switches and clock generator are those of the CI run; backend ran on 55f67
 | backend wrong points of 14, reltol 1e-3 (3aae32c) | 0 | 0 | 0 | 0 | 5 |
 | backend and backend_saves wrong points of 14, reltol 1e-4 (55f67ae) | 0 | 0 | 0 | 0 | 0 |
 
-Every block worked at every crossed corner. At reltol 1e-3 backend read 5 of 14 points wrong at
+None of these crossed-corner runs has been repeated on the drawn core. Every block worked at every crossed corner. At reltol 1e-3 backend read 5 of 14 points wrong at
 ff_highrc, where one time step crossed a latch edge whole; at reltol 1e-4, which it now runs at,
 it reads 0 at every crossed corner with either save list (`signoff sim benches/crossed.toml
 backend backend_saves --corner ss_hot,ff_low,ss_lowrc,ff_highrc`). The residue offset misses its
@@ -271,14 +265,48 @@ Cs a and Cs b are the halves a and b of Cs1 to Cs7, and each sub-DAC capacitor C
 
 The OTA places its input pair as ABBAABBA over BAABBAAB, its folding sources, cascodes and sinks in
 common-centroid or interdigitated rows, and its four boosters as two mirrored pairs about the
-OTA's axis. The extracted netlist (`signoff extract signoff/mdac1.toml mdac1` on commit 5aad69e)
-holds 496 devices and 1,256 wiring capacitors. Each unit's plates carry 1.324 to 1.349 fF of
+OTA's axis. The extracted netlist (`signoff extract signoff/mdac1.toml mdac1` on commit 4bc3337)
+holds 496 devices and 1,246 wiring capacitors. Each unit's plates carry 1.324 to 1.349 fF of
 coupling beside the kit's area value, which the trim bench's expected codes include (R27), and
 this spread alone gives nominal codes of +0.02 to +0.08 LSB. Beside its units' own plate coupling
-(48 fF), each top plate carries 76 fF of wiring capacitance, 57 fF of it to VSS, where the schematic
+(48 fF), each top plate carries 80 fF of wiring capacitance, 57 fF of it to VSS, where the schematic
 estimated 60 fF.
 
-RESULTS_TABLE
+The table below sets each figure of the rows that reach the core on the drawn core beside the same
+figure on the schematic core with its estimated wiring. The drawn figures come from the CI run of
+4bc3337 (signoff/mdac1.toml for hold_loop_gain), the schematic ones from the CI run of 293e130 and,
+for hold_loop, from `signoff sim` on commit e2cbad3. Each gives the worst value at the corner over
+0 and 85 C where the row runs at both.
+
+| figure | limit | tt schematic | tt drawn | ss schematic | ss drawn | ff schematic | ff drawn |
+|---|---|---|---|---|---|---|---|
+| hold_loop_gain, the core's own loop gain (dB) | 66 min | 92.91 | 92.91 | 89.01 | 89.01 | 94.67 | 94.66 |
+| ota1_gain (dB) | 66 min | 92.9 | 92.9 | 89.0 | 89.0 | 94.7 | 94.7 |
+| ota1_phase_margin (deg) | 60 min | 76.0 | 75.9 | 79.0 | 78.9 | 72.9 | 72.9 |
+| ota1_cm_phase_margin (deg) | 45 min | 83.4 | 83.7 | 77.5 | 77.9 | 85.9 | 86.3 |
+| settling (% of FS) | 0.1 max | 0.011 | 0.024 | 0.049 | 0.077 | 0.0035 | 0.0033 |
+| error_codes (LSB) | 1 max | 0.22 | 0.18 | 0.25 | 0.29 | 0.19 | 0.18 |
+| aperture_skew (ns) | 5 max | | | 4.56 | 4.00 | | |
+| kickback (mV) | 15 max | | | 12.3 | 11.9 | | |
+| function (LSB) | 1.5 max | 0.50 | 0.54 | 0.53 | 0.51 | 0.50 | 0.48 |
+
+The drawn core settles more slowly (0.077% against 0.049% at ss and 85 C), since its top plates
+carry 80 fF of wiring where the schematic estimated 60 fF and its top-plate gates grew. The
+unity-gain frequency of the core's own loop at ss and 85 C fell from 5.09 to 4.84 MHz (hold_loop).
+ota1_loop's main and common-mode loops are the drawn core itself, as in hold_loop; its booster
+loops run on the OTA's schematic parts, because the flat extracted netlist cannot be broken inside
+a booster loop, so the booster part of ota1_phase_margin (72.9 degrees at ff, 0 C) is the
+schematic's. The output wiring is not symmetric: OUTP carries 78.5 fF and OUTN 70.8 fF, because
+OUTP's route to the CMFB block is the longer one.
+
+`signoff run signoff/mdac1.toml` ended SIGNOFF PASS in the CI run: no DRC error in Magic's full
+rules or the kit's KLayout deck, LVS matched against analog/mdac1.sp (with gates.sp, ota_fc.sp and
+cmfb_sc.sp), the extraction, hold_loop_gain at tt, ss and ff at 0 and 85 C, and both planted faults
+of the drawn core caught. The first (tests/faults/mdac1_unit_on_neighbour.patch) puts one unit of
+C3 on its neighbour's halves-b net in the placement plan, and LVS finds the capacitor areas
+changed. The second (tests/faults/ota1_cascode_slip.patch) wires the drawn OTA's PMOS cascode gates
+to VCP, and hold_loop_gain falls to 54.3 dB at ss and 0 C. doc/mdac1.png shows the drawn core,
+rendered by layout/plot.py from build/layout/mdac1.gds.
 
 ## 3. Calibration and trim
 
@@ -328,9 +356,10 @@ every other capacitor, and the check passed:
 The untrimmed ramp read 1.33 LSB from its best-fit line and the trimmed one 0.83 LSB. The run took
 70.6 CPU-minutes (51.8 minutes of wall time, mostly alone on the machine).
 
-make trim has not been run on the design of section 2. make timestep ran its boundary ramp at ss
-(the untrimmed ramp of make trim) with the decks' settings and with the reference settings
-(section 4), but not the calibration or the trimmed ramp.
+make trim has not been run on the drawn core (section 2.4), nor on the schematic design before it.
+make timestep ran its boundary ramp at ss (the untrimmed ramp of make trim) on that schematic
+design with the decks' settings and with the reference settings (section 4), but not the
+calibration or the trimmed ramp.
 
 ## 4. Run cost
 
@@ -358,40 +387,53 @@ The first reference run of make trim's boundary ramp stopped at the benches' 100
 on a machine shared with up to thirteen other simulations, so make timestep now runs through
 benches/timestep.toml, which triples every time-out, and that run was made again on commit e2cbad3,
 whose decks are the same. Every pair agreed, so the decks' decisions are the circuit's at the cost in the table.
+On the drawn core, `make timestep RUNS=trim_ff` on commit ed68fee (windows opening 0.7 ns ahead,
+the top-plate gates still 16/32) compared 22 calibration conversions and 16 codes: none differed
+(27.4 CPU-minutes with the decks' settings, 56.8 with the reference settings). TIMESTEP_FINAL The ramp has not
+been compared on the drawn core.
 
-The table below gives each bench's CPU time in the CI run of 293e130 (a fresh clone with an empty
-HOME, on the 8-core machine, which it shared with up to five other simulations), read from /proc
-every 2 s for every ngspice process of the run. It is a benchmark record, not a timed test.
+The table below gives each bench's CPU time in the CI run of 4bc3337 (a fresh clone with an empty
+HOME, on the 8-core machine, which it shared with two whole-converter runs of make timestep), read
+from /proc every 2 s for every ngspice process of the run. It is a benchmark record, not a timed
+test.
 
 | bench | runs | CPU time in the CI run |
 |---|---|---|
-| ramp | tt, ss, ff | 79.0 min (25.3, 28.6 and 25.1), and 1.1 min for the six clock runs |
-| trim | tt, ss, ff | 84.2 min (27.5, 30.1 and 26.6), and 1.1 min for the six clock runs |
-| comparator2 | 30 samples at two common modes at ss | 31.8 min |
-| settle1 | 3 corners at 0 and 85 C | 24.7 min (3.7 to 5.0 a run) |
-| decision | ss | 13.4 min |
-| ota2_loop, ota3_loop | 3 and 3 | 10.5 and 5.5 min |
-| ota1_loop | 3 corners at 0 and 85 C, and the cascode-slip fault | 5.0 min |
-| comparator | 30 samples at tt | 2.5 min |
-| bootstrap_track, clkgen_gap | 3 corners at 0 and 85 C | 1.5 and 1.1 min |
+| ramp | tt, ss, ff | 101.3 min (33.4, 36.1 and 31.8), and 1.1 min for the six clock runs |
+| trim | tt, ss, ff | 108.8 min (35.8, 38.5 and 34.5), and 1.1 min for the six clock runs |
+| comparator2 | 30 samples at two common modes at ss | 32.8 min |
+| settle1 | 3 corners at 0 and 85 C | 29.5 min |
+| decision | ss | 16.6 min |
+| ota1_loop | 3 corners at 0 and 85 C | 16.2 min |
+| ota2_loop, ota3_loop | 3 and 3 | 10.7 and 5.3 min |
+| hold_loop and the two faults of the drawn core | 3 corners at 0 and 85 C, each | 2.3 and 4.3 min |
+| comparator | 30 samples at tt | 2.3 min |
+| bootstrap_track, clkgen_gap | 3 corners at 0 and 85 C | 1.5 and 1.2 min |
 | residue_offset | 30 samples at ss | 0.1 min seen (most of its runs end between two readings) |
-| the rest | logic build and bench, pytest, signoff, Python, runs shorter than 2 s | 4.5 min |
-| whole CI (.ci/run) | | 45.4 min wall, 266.1 min of CPU (264.1 user, 2.0 system) |
+| the rest | logic build and bench, layout, pytest, signoff with DRC, LVS and extraction, Python, runs shorter than 2 s | 5.9 min |
+| whole CI (.ci/run) | | 59.4 min wall, 340.9 min of CPU (338.0 user, 2.9 system) |
 
 The total CPU time was measured over the whole of .ci/run (/usr/bin/time, and the shell's own
 `times`, which read the same).
 
-`make test` costs 266.1 CPU-minutes against its 200, so a 2-core machine would need about 133
+`make test` costs 340.9 CPU-minutes against its 200, so a 2-core machine would need about 170
 minutes if both cores stayed busy, over its 120 (signoff/pending, run-cost). A whole-converter run
-costs 25 to 30 CPU-minutes against the plan's 12. Since the CI run of 3aae32c (173.1 CPU-minutes)
-three changes added the cost, each for a decision taken by the circuit: device bypass went (the
-whole-converter runs from 17 to 20 CPU-minutes to 25 to 30), the decision bench went to reltol 1e-4
-(13.4 CPU-minutes), and the stage-2 comparator bench clocks its latch through stage 2's own inverter
-with the five other comparators (31.8 CPU-minutes for its 60 runs). Ten attempts to cut the
-whole-converter run are recorded in doc/failures.rst, section 3: the solver settings, a shorter
-lead-in, a shorter tail, edge control without bypass and chgtol 3e-14 stand; reltol 3e-3 and 2e-3
-and chgtol 1e-13 (twice) were refused by the code-for-code check, and device bypass, adopted first,
-was withdrawn. Two block-bench attempts followed: KLU in ota2_loop and ota3_loop (the same figures
+costs 32 to 39 CPU-minutes against the plan's 12. The CI run of ed68fee, on the drawn core with the
+windows opening 0.7 ns ahead and with less of the machine shared, cost 263.9 CPU-minutes and failed
+the trim bench at ss and aperture_skew (doc/failures.rst, section 7); its benches read (ramp 24.4,
+26.9 and 24.1, trim 26.5, 28.8 and 25.5, settle1 26.4, ota1_loop 14.6). Against it, the windows
+opening 1.5 ns ahead add breakpoints to every whole-converter run, and the two make timestep runs
+sharing the machine slow every process; the two have not been separated, since no CI run was made
+alone on the final commit. The drawn core itself raised ota1_loop from 5.0 to 16 CPU-minutes (its
+loop A now solves the extracted core in every sweep) and settle1 by about 2. Since the CI run of
+3aae32c (173.1 CPU-minutes) three earlier changes added the cost, each for a decision taken by the
+circuit: device bypass went (the whole-converter runs from 17 to 20 CPU-minutes to 25 to 30), the
+decision bench went to reltol 1e-4 (13.4 CPU-minutes), and the stage-2 comparator bench clocks its
+latch through stage 2's own inverter with the five other comparators (31.8 CPU-minutes for its 60
+runs). Ten attempts to cut the whole-converter run are recorded in doc/failures.rst, section 3: the
+solver settings, a shorter lead-in, a shorter tail, edge control without bypass and chgtol 3e-14
+stand; reltol 3e-3 and 2e-3 and chgtol 1e-13 (twice) were refused by the code-for-code check, and
+device bypass, adopted first, was withdrawn. Two block-bench attempts followed: KLU in ota2_loop and ota3_loop (the same figures
 in 71% of the CPU time, adopted), and one comparator instance of multiplicity 5 in place of the
 stage-2 comparator bench's five companions (a third of its run time, refused because it moved every
 offset by 3.25 to 4.25 mV).
