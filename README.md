@@ -389,8 +389,10 @@ benches/timestep.toml, which triples every time-out, and that run was made again
 whose decks are the same. Every pair agreed, so the decks' decisions are the circuit's at the cost in the table.
 On the drawn core, `make timestep RUNS=trim_ff` on commit ed68fee (windows opening 0.7 ns ahead,
 the top-plate gates still 16/32) compared 22 calibration conversions and 16 codes: none differed
-(27.4 CPU-minutes with the decks' settings, 56.8 with the reference settings). TIMESTEP_FINAL The ramp has not
-been compared on the drawn core.
+(27.4 CPU-minutes with the decks' settings, 56.8 with the reference settings). The same run on
+commit 4bc3337, the design of the CI run, compared the same 22 conversions and 16 codes: none
+differed (35.1 and 66.3 CPU-minutes, sharing the machine with the CI run). The ramp has not been
+compared on the drawn core.
 
 The table below gives each bench's CPU time in the CI run of 4bc3337 (a fresh clone with an empty
 HOME, on the 8-core machine, which it shared with two whole-converter runs of make timestep), read
