@@ -6,7 +6,6 @@ import re
 
 from .linearity import MeasurementError
 
-MIM = "sky130_fd_pr__cap_mim_m3_1"
 INSTANCE = re.compile(r"^(XC\w+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$", re.I)
 VALUE = re.compile(r"\b([WL])\s*=\s*([0-9.eE+-]+)", re.I)
 ANY_MIM = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\b(.*)$", re.I)
