@@ -66,8 +66,8 @@ schematic figure.
 | ota2_phase_margin, ota2_cm_phase_margin (deg) | 60, 45 min | 76.6, 85.8 | 79.1, 84.0 | 75.0, 84.2 | met |
 | ota3_phase_margin, ota3_cm_phase_margin (deg) | 60, 45 min | 76.5, 88.2 | 79.0, 90.1 | 74.9, 86.4 | met |
 | settling, stage-1 residue 180 ns after a full-scale step, drawn core (% of FS) | 0.1 max | 0.024 (85 C) | 0.077 (85 C) | 0.0033 (85 C) | met |
-| comparator_offset, sigma of 30 samples (mV) | 12 max | 7.98 | (7.79) | (9.67) | met |
-| error_codes, stage-1 codes against the extracted plate capacitances (LSB) | 1 max | 0.18 | 0.29 | 0.18 | met |
+| comparator_offset, stage-1 comparator, sigma of 30 samples (mV) | 12 max | 7.98 | (7.79) | (9.67) | met |
+| error_codes, stage-1 codes against the extracted plate capacitances, C2 +1% and C5 -1% (LSB) | 1 max | 0.18 | 0.29 | 0.18 | met |
 | function_typical, ramp error from the best-fit line (LSB) | 1 max | 0.54 | | | met |
 | function (LSB) | 1.5 max | 0.54 | 0.51 | 0.48 | met |
 | subranges visited by the ramp | 7 min | 7 | 7 | 7 | met |
@@ -100,17 +100,20 @@ other comparators on the same clock; with a 1 ns edge through 50 ohm it read 15.
 (doc/failures.rst, section 6). In the same runs the stage-1 comparator kicked its ladder taps by 0.41 to 0.48 mV at ss
 and the stage-2 comparator decided within 1.91 to 2.26 ns at ss, 1 mV from its trip point.
 
-The stage-1 codes of the trim bench on the drawn core read +1.5 and -1.0 LSB for C2 and C5 at tt
-and ff, +1.0 and -1.0 LSB at ss, and 0 for every other capacitor of stages 1 and 2. In the CI run of
-3aae32c, with device bypass, C5 read -0.5 and C4, C6 and C7 +0.5 LSB at ff; bypass was the cause,
-and the decks no longer use it (section 4).
+The comparators of the 1.5-bit cells and the flash (wi=1, li=0.35) are not held to the 12 mV row.
+The cells have plus or minus Vref/4 of redundancy, and a flash step is half an LSB at the input.
+
+The stage-1 codes of the trim bench on the drawn core (C2 1% large and C5 1% small) read +1.5 and
+-1.0 LSB for C2 and C5 at tt and ff, +1.0 and -1.0 LSB at ss, and 0 for every other capacitor of
+stages 1 and 2. In the CI run of 3aae32c, with device bypass, C5 read -0.5 and C4, C6 and C7
++0.5 LSB at ff; bypass was the cause, and the decks no longer use it (section 4).
 
 The benches also print figures that no locked row judges, listed below from the CI run.
 
 | figure | bench | tt | ss | ff |
 |---|---|---|---|---|
-| stage-1 codes of C2 and C5, measured (LSB) | trim | +1.5, -1.0 | +1.0, -1.0 | +1.5, -1.0 |
-| the same, from the extracted plate capacitances (LSB) | trim | +1.32, -1.17 | +1.29, -1.16 | +1.35, -1.18 |
+| stage-1 codes of C2 and C5, measured, C2 1% large and C5 1% small (LSB) | trim | +1.5, -1.0 | +1.0, -1.0 | +1.5, -1.0 |
+| the same, from the extracted plate capacitances, C2 1% large and C5 1% small (LSB) | trim | +1.32, -1.17 | +1.29, -1.16 | +1.35, -1.18 |
 | stage2_max_error_lsb, stage-2 codes against their netlist values | trim | 0 | 0 | 0 |
 | largest top-plate difference as the plates open, stages 1 to 6 (mV) | ramp | 0.31 | 0.13 | 0.39 |
 | largest output difference as the output reset ends, stages 1 to 6 (mV) | ramp | 2.04 | 3.50 | 1.27 |
@@ -309,6 +312,10 @@ to VCP, and hold_loop_gain falls to 54.3 dB at ss and 0 C. doc/mdac1.png shows t
 rendered by layout/plot.py from build/layout/mdac1.gds.
 
 ## 3. Calibration and trim
+
+Production calibrates with CAL_AVG = 4 (16 conversions a measurement). The transistor benches run
+CAL_AVG = 0 because their devices are silent, so their codes come from single conversions and are
+good to half an LSB.
 
 `make trim CORNER=ss` calibrates the trim bench's core (C2 of stage 1 1% large and C5 1% small, all
 four units on both sides), writes the sixteen codes to a trim file with its CRC, reads it back, and
