@@ -218,8 +218,9 @@ Each finding is listed with its failing case, its severity, the fix and its cove
      - KLU, xtrtol 7 and a 5 ns largest step in every transient deck, the common-mode preset for
        a shorter lead-in, a shorter ramp tail, and chgtol 3e-14 with edge control after a
        code-for-code check against reltol 1e-4 (reltol 3e-3 and 2e-3 and chgtol 1e-13 were
-       refused, and device bypass, taken first, was withdrawn under R24). A run costs 25 to 30
-       CPU-minutes, and make test 266 CPU-minutes (CI run of 293e130).
+       refused, and device bypass, taken first, was withdrawn under R24). A run costs 11.4 to
+       13.6 CPU-minutes, and make test 117.5 CPU-minutes (CI run of 0d87226, alone on the
+       machine).
      - each bench's CPU time and the whole CI's total in README.md; the per-run budget is open in
        signoff/pending (run-cost).
    * - R21

@@ -401,51 +401,48 @@ commit 4bc3337, the design of the CI run, compared the same 22 conversions and 1
 differed (35.1 and 66.3 CPU-minutes, sharing the machine with the CI run). The ramp has not been
 compared on the drawn core.
 
-The table below gives each bench's CPU time in the CI run of 4bc3337 (a fresh clone with an empty
-HOME, on the 8-core machine, which it shared with two whole-converter runs of make timestep), read
-from /proc every 2 s for every ngspice process of the run. It is a benchmark record, not a timed
-test.
+The table below gives each bench's CPU time in the second of two CI runs of commit 0d87226, whose
+circuits and benches are those of 4bc3337 (a fresh clone with a copy of the shared folder beside it
+and an empty HOME, on the 8-core machine with nothing else running), read from /proc every 0.5 s for
+every ngspice process of the run. The second run printed every figure of section 2 (the signoff
+values, the trim bench's codes and the ramp's reset figures), and the first run's signoff values
+table is the same word for word. It is a benchmark record, not a timed test.
 
 | bench | runs | CPU time in the CI run |
 |---|---|---|
-| ramp | tt, ss, ff | 101.3 min (33.4, 36.1 and 31.8), and 1.1 min for the six clock runs |
-| trim | tt, ss, ff | 108.8 min (35.8, 38.5 and 34.5), and 1.1 min for the six clock runs |
-| comparator2 | 30 samples at two common modes at ss | 32.8 min |
-| settle1 | 3 corners at 0 and 85 C | 29.5 min |
-| decision | ss | 16.6 min |
-| ota1_loop | 3 corners at 0 and 85 C | 16.2 min |
-| ota2_loop, ota3_loop | 3 and 3 | 10.7 and 5.3 min |
-| hold_loop and the two faults of the drawn core | 3 corners at 0 and 85 C, each | 2.3 and 4.3 min |
-| comparator | 30 samples at tt | 2.3 min |
-| bootstrap_track, clkgen_gap | 3 corners at 0 and 85 C | 1.5 and 1.2 min |
+| ramp | tt, ss, ff | 36.2 min (11.9, 12.9 and 11.4), and 0.4 min for the six clock runs |
+| trim | tt, ss, ff | 38.9 min (12.9, 13.6 and 12.4), and 0.4 min for the six clock runs |
+| comparator2 | 30 samples at two common modes at ss | 10.9 min |
+| settle1 | 3 corners at 0 and 85 C | 10.0 min |
+| ota1_loop | 3 corners at 0 and 85 C | 5.7 min |
+| decision | ss | 5.2 min |
+| ota2_loop, ota3_loop | 3 and 3 | 2.8 and 1.4 min |
+| hold_loop and the two faults of the drawn core | 3 corners at 0 and 85 C, each | 0.8 and 1.3 min |
+| comparator | 30 samples at tt | 0.9 min |
+| bootstrap_track, clkgen_gap | 3 corners at 0 and 85 C | 0.5 and 0.4 min |
 | residue_offset | 30 samples at ss | 0.1 min seen (most of its runs end between two readings) |
-| the rest | logic build and bench, layout, pytest, signoff with DRC, LVS and extraction, Python, runs shorter than 2 s | 5.9 min |
-| whole CI (.ci/run) | | 59.4 min wall, 340.9 min of CPU (338.0 user, 2.9 system) |
+| the rest | logic build and bench, layout, pytest, signoff with DRC, LVS and extraction, Python, runs shorter than 0.5 s | 1.7 min |
+| whole CI (.ci/run) | | 17.1 min wall, 117.5 min of CPU (116.2 user, 1.3 system) |
 
 The total CPU time was measured over the whole of .ci/run (/usr/bin/time, and the shell's own
-`times`, which read the same).
+`times`, which read the same). The first run of 0d87226 took 17.8 minutes of wall time and 119.4
+CPU-minutes (118.1 user, 1.4 system).
 
-`make test` costs 340.9 CPU-minutes against its 200, so a 2-core machine would need about 170
-minutes if both cores stayed busy, over its 120 (signoff/pending, run-cost). A whole-converter run
-costs 32 to 39 CPU-minutes against the plan's 12. The CI run of ed68fee, on the drawn core with the
-windows opening 0.7 ns ahead and with less of the machine shared, cost 263.9 CPU-minutes and failed
-the trim bench at ss and aperture_skew (doc/failures.rst, section 7); its benches read (ramp 24.4,
-26.9 and 24.1, trim 26.5, 28.8 and 25.5, settle1 26.4, ota1_loop 14.6). Against it, the windows
-opening 1.5 ns ahead add breakpoints to every whole-converter run, and the two make timestep runs
-sharing the machine slow every process; the two have not been separated, since no CI run was made
-alone on the final commit. The drawn core itself raised ota1_loop from 5.0 to 16 CPU-minutes (its
-loop A now solves the extracted core in every sweep) and settle1 by about 2. Since the CI run of
-3aae32c (173.1 CPU-minutes) three earlier changes added the cost, each for a decision taken by the
-circuit: device bypass went (the whole-converter runs from 17 to 20 CPU-minutes to 25 to 30), the
-decision bench went to reltol 1e-4 (13.4 CPU-minutes), and the stage-2 comparator bench clocks its
-latch through stage 2's own inverter with the five other comparators (31.8 CPU-minutes for its 60
-runs). Ten attempts to cut the whole-converter run are recorded in doc/failures.rst, section 3: the
-solver settings, a shorter lead-in, a shorter tail, edge control without bypass and chgtol 3e-14
-stand; reltol 3e-3 and 2e-3 and chgtol 1e-13 (twice) were refused by the code-for-code check, and
-device bypass, adopted first, was withdrawn. Two block-bench attempts followed: KLU in ota2_loop and ota3_loop (the same figures
-in 71% of the CPU time, adopted), and one comparator instance of multiplicity 5 in place of the
-stage-2 comparator bench's five companions (a third of its run time, refused because it moved every
-offset by 3.25 to 4.25 mV).
+`make test` costs 117.5 to 119.4 CPU-minutes against its 200, so a 2-core machine would need about
+60 minutes if both cores stayed busy, within its 120. A whole-converter run costs 11.4 to 13.6
+CPU-minutes against the plan's 12: the ramp at tt and ff is within it, the ramp at ss and the trim
+run at every corner are not (signoff/pending, run-cost). CPU time rises with the load on the
+machine: the CI run of 4bc3337, whose benches are the same, shared the machine with two
+whole-converter runs of make timestep and cost 340.9 CPU-minutes (ramp 31.8 to 36.1 and trim 34.5 to
+38.5 CPU-minutes a run, comparator2 32.8, ota1_loop 16.2), 2.9 times as much. The other CPU times in
+this README that name a shared machine may read high for the same reason; none of them was measured
+again alone. Ten attempts to cut the whole-converter run are recorded in doc/failures.rst, section
+3: the solver settings, a shorter lead-in, a shorter tail, edge control without bypass and chgtol
+3e-14 stand; reltol 3e-3 and 2e-3 and chgtol 1e-13 (twice) were refused by the code-for-code check,
+and device bypass, adopted first, was withdrawn. Two block-bench attempts followed: KLU in ota2_loop
+and ota3_loop (the same figures in 71% of the CPU time, adopted), and one comparator instance of
+multiplicity 5 in place of the stage-2 comparator bench's five companions (a third of its run time,
+refused because it moved every offset by 3.25 to 4.25 mV).
 
 ## 5. Running it
 
