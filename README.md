@@ -426,10 +426,12 @@ table is the same word for word. It is a benchmark record, not a timed test.
 
 The total CPU time was measured over the whole of .ci/run (/usr/bin/time, and the shell's own
 `times`, which read the same). The first run of 0d87226 took 17.8 minutes of wall time and 119.4
-CPU-minutes (118.1 user, 1.4 system).
+CPU-minutes (118.1 user, 1.4 system), and a run of 66e3ea1, which changed the docs and
+signoff/pending only, 18.5 minutes and 126.4 CPU-minutes (125.2 user, 1.2 system), with the same
+signoff values table.
 
-`make test` costs 117.5 to 119.4 CPU-minutes against its 200, so a 2-core machine would need about
-60 minutes if both cores stayed busy, within its 120. A whole-converter run costs 11.4 to 13.6
+`make test` costs 117.5 to 126.4 CPU-minutes against its 200, so a 2-core machine would need about
+60 to 65 minutes if both cores stayed busy, within its 120. A whole-converter run costs 11.4 to 13.6
 CPU-minutes against the plan's 12: the ramp at tt and ff is within it, the ramp at ss and the trim
 run at every corner are not (signoff/pending, run-cost). CPU time rises with the load on the
 machine: the CI run of 4bc3337, whose benches are the same, shared the machine with two
